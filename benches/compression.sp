@@ -67,33 +67,38 @@ op
 echo "trim_code = $&code"
 
 * DEVICE VOLTAGES UNDER DRIVE
-save v(rf_out) v(xdut.c1) v(xdut.xcore.mid1) v(xdut.xcore.emit1_1) v(xdut.xcore.emit1_2) v(xdut.xcore.emit1_3) v(xdut.xcore.emit1_4) v(xdut.xcore.emit1_5) v(xdut.xcore.emit1_6) v(xdut.xcore.emit1_7) v(xdut.xcore.emit1_8) v(xdut.xcore.emit1_9)
-save v(xdut.xcore.emit1_10) v(xdut.xcore.emit1_11) v(xdut.xcore.emit1_12) v(xdut.c2) v(xdut.xcore.mid2) v(xdut.xcore.emit2_1) v(xdut.xcore.emit2_2) v(xdut.xcore.emit2_3) v(xdut.c3) v(xdut.xcore.mid3) v(xdut.xcore.emit3_1) v(xdut.xcore.emit3_2)
-save v(xdut.c4) v(xdut.xcore.mid4) v(xdut.xcore.emit4_1)
+save v(rf_out) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.xcore.mid1_1) v(xdut.xcore.emit1_1) v(xdut.xcore.mid1_2) v(xdut.xcore.emit1_2) v(xdut.xcore.mid1_3)
+save v(xdut.xcore.emit1_3) v(xdut.xcore.mid1_4) v(xdut.xcore.emit1_4) v(xdut.xcore.mid1_5) v(xdut.xcore.emit1_5) v(xdut.xcore.mid1_6) v(xdut.xcore.emit1_6) v(xdut.xcore.mid1_7) v(xdut.xcore.emit1_7) v(xdut.xcore.mid1_8)
+save v(xdut.xcore.emit1_8) v(xdut.xcore.mid1_9) v(xdut.xcore.emit1_9) v(xdut.xcore.mid1_10) v(xdut.xcore.emit1_10) v(xdut.xcore.mid1_11) v(xdut.xcore.emit1_11) v(xdut.xcore.mid1_12) v(xdut.xcore.emit1_12) v(xdut.xcore.mid2_1)
+save v(xdut.xcore.emit2_1) v(xdut.xcore.mid2_2) v(xdut.xcore.emit2_2) v(xdut.xcore.mid2_3) v(xdut.xcore.emit2_3) v(xdut.xcore.mid3_1) v(xdut.xcore.emit3_1) v(xdut.xcore.mid3_2) v(xdut.xcore.emit3_2) v(xdut.xcore.mid4_1)
+save v(xdut.xcore.emit4_1)
 tran 2p 128n 0 2p
-* Elementwise maximum as (a + b + |a - b|) / 2
-let vce = v(xdut.c1) - v(xdut.xcore.mid1)
-let vce = (vce + (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_1)) + abs(vce - (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_1)))) / 2
-let vce = (vce + (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_2)) + abs(vce - (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_2)))) / 2
-let vce = (vce + (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_3)) + abs(vce - (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_3)))) / 2
-let vce = (vce + (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_4)) + abs(vce - (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_4)))) / 2
-let vce = (vce + (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_5)) + abs(vce - (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_5)))) / 2
-let vce = (vce + (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_6)) + abs(vce - (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_6)))) / 2
-let vce = (vce + (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_7)) + abs(vce - (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_7)))) / 2
-let vce = (vce + (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_8)) + abs(vce - (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_8)))) / 2
-let vce = (vce + (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_9)) + abs(vce - (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_9)))) / 2
-let vce = (vce + (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_10)) + abs(vce - (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_10)))) / 2
-let vce = (vce + (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_11)) + abs(vce - (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_11)))) / 2
-let vce = (vce + (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_12)) + abs(vce - (v(xdut.xcore.mid1) - v(xdut.xcore.emit1_12)))) / 2
-let vce = (vce + (v(xdut.c2) - v(xdut.xcore.mid2)) + abs(vce - (v(xdut.c2) - v(xdut.xcore.mid2)))) / 2
-let vce = (vce + (v(xdut.xcore.mid2) - v(xdut.xcore.emit2_1)) + abs(vce - (v(xdut.xcore.mid2) - v(xdut.xcore.emit2_1)))) / 2
-let vce = (vce + (v(xdut.xcore.mid2) - v(xdut.xcore.emit2_2)) + abs(vce - (v(xdut.xcore.mid2) - v(xdut.xcore.emit2_2)))) / 2
-let vce = (vce + (v(xdut.xcore.mid2) - v(xdut.xcore.emit2_3)) + abs(vce - (v(xdut.xcore.mid2) - v(xdut.xcore.emit2_3)))) / 2
-let vce = (vce + (v(xdut.c3) - v(xdut.xcore.mid3)) + abs(vce - (v(xdut.c3) - v(xdut.xcore.mid3)))) / 2
-let vce = (vce + (v(xdut.xcore.mid3) - v(xdut.xcore.emit3_1)) + abs(vce - (v(xdut.xcore.mid3) - v(xdut.xcore.emit3_1)))) / 2
-let vce = (vce + (v(xdut.xcore.mid3) - v(xdut.xcore.emit3_2)) + abs(vce - (v(xdut.xcore.mid3) - v(xdut.xcore.emit3_2)))) / 2
-let vce = (vce + (v(xdut.c4) - v(xdut.xcore.mid4)) + abs(vce - (v(xdut.c4) - v(xdut.xcore.mid4)))) / 2
-let vce = (vce + (v(xdut.xcore.mid4) - v(xdut.xcore.emit4_1)) + abs(vce - (v(xdut.xcore.mid4) - v(xdut.xcore.emit4_1)))) / 2
+* Elementwise maximum as (a + b + |a - b|) / 2 over both devices of every unit
+let vce = v(xdut.c1) - v(xdut.xcore.mid1_1)
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12
+  let vdev = v(xdut.c1) - v(xdut.xcore.mid1_$unit)
+  let vce = (vce + vdev + abs(vce - vdev)) / 2
+  let vdev = v(xdut.xcore.mid1_$unit) - v(xdut.xcore.emit1_$unit)
+  let vce = (vce + vdev + abs(vce - vdev)) / 2
+end
+foreach unit 1 2 3
+  let vdev = v(xdut.c2) - v(xdut.xcore.mid2_$unit)
+  let vce = (vce + vdev + abs(vce - vdev)) / 2
+  let vdev = v(xdut.xcore.mid2_$unit) - v(xdut.xcore.emit2_$unit)
+  let vce = (vce + vdev + abs(vce - vdev)) / 2
+end
+foreach unit 1 2
+  let vdev = v(xdut.c3) - v(xdut.xcore.mid3_$unit)
+  let vce = (vce + vdev + abs(vce - vdev)) / 2
+  let vdev = v(xdut.xcore.mid3_$unit) - v(xdut.xcore.emit3_$unit)
+  let vce = (vce + vdev + abs(vce - vdev)) / 2
+end
+foreach unit 1
+  let vdev = v(xdut.c4) - v(xdut.xcore.mid4_$unit)
+  let vce = (vce + vdev + abs(vce - vdev)) / 2
+  let vdev = v(xdut.xcore.mid4_$unit) - v(xdut.xcore.emit4_$unit)
+  let vce = (vce + vdev + abs(vce - vdev)) / 2
+end
 set wr_singlescale
 linearize v(rf_out) vce
 wrdata compression.txt v(rf_out) vce

@@ -49,7 +49,8 @@ alterparam code = $&code
 reset
 op
 echo "trim_code = $&code"
-let cells = -i(vcc_pa) * 1000
+* The choke carries the cells alone, without the V_CAS divider
+let cells = l.xdut.xchoke.xl.lcoil#branch * 1000
 echo "cells_ma = $&cells"
 shell rm -f op_params.txt devices.txt
 show q : vbe vbc > devices.txt

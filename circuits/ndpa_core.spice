@@ -12,54 +12,55 @@ xfeed1_7 feed1_6 feed1_7 gnd rppd w=1u l=1.67u
 xfeed1_8 feed1_7 feed1_8 gnd rppd w=1u l=1.67u
 xfeed1_9 feed1_8 feed1_9 gnd rppd w=1u l=1.67u
 xfeed1_10 feed1_9 base1 gnd rppd w=1u l=1.67u
-xce1_1 mid1 base1 emit1_1 gnd npn13G2 Nx=1   ; 1.22 mA a unit
+xce1_1 mid1_1 base1 emit1_1 gnd npn13G2 Nx=1   ; 1.22 mA a unit
 xre1_1 emit1_1 gnd gnd rppd w=10u l=2.45u   ; 70 ohm, sets the unit's transconductance and dilutes its area draw
 xcpk1_1 emit1_1 gnd cap_cmim w=8.78u l=8.78u   ; 117 fF across RE lifts the unit by 1.5 dB at 18 GHz against the lines' loss
-xce1_2 mid1 base1 emit1_2 gnd npn13G2 Nx=1
+xce1_2 mid1_2 base1 emit1_2 gnd npn13G2 Nx=1
 xre1_2 emit1_2 gnd gnd rppd w=10u l=2.45u
 xcpk1_2 emit1_2 gnd cap_cmim w=8.78u l=8.78u
-xce1_3 mid1 base1 emit1_3 gnd npn13G2 Nx=1
+xce1_3 mid1_3 base1 emit1_3 gnd npn13G2 Nx=1
 xre1_3 emit1_3 gnd gnd rppd w=10u l=2.45u
 xcpk1_3 emit1_3 gnd cap_cmim w=8.78u l=8.78u
-xce1_4 mid1 base1 emit1_4 gnd npn13G2 Nx=1
+xce1_4 mid1_4 base1 emit1_4 gnd npn13G2 Nx=1
 xre1_4 emit1_4 gnd gnd rppd w=10u l=2.45u
 xcpk1_4 emit1_4 gnd cap_cmim w=8.78u l=8.78u
-xce1_5 mid1 base1 emit1_5 gnd npn13G2 Nx=1
+xce1_5 mid1_5 base1 emit1_5 gnd npn13G2 Nx=1
 xre1_5 emit1_5 gnd gnd rppd w=10u l=2.45u
 xcpk1_5 emit1_5 gnd cap_cmim w=8.78u l=8.78u
-xce1_6 mid1 base1 emit1_6 gnd npn13G2 Nx=1
+xce1_6 mid1_6 base1 emit1_6 gnd npn13G2 Nx=1
 xre1_6 emit1_6 gnd gnd rppd w=10u l=2.45u
 xcpk1_6 emit1_6 gnd cap_cmim w=8.78u l=8.78u
-xce1_7 mid1 base1 emit1_7 gnd npn13G2 Nx=1
+xce1_7 mid1_7 base1 emit1_7 gnd npn13G2 Nx=1
 xre1_7 emit1_7 gnd gnd rppd w=10u l=2.45u
 xcpk1_7 emit1_7 gnd cap_cmim w=8.78u l=8.78u
-xce1_8 mid1 base1 emit1_8 gnd npn13G2 Nx=1
+xce1_8 mid1_8 base1 emit1_8 gnd npn13G2 Nx=1
 xre1_8 emit1_8 gnd gnd rppd w=10u l=2.45u
 xcpk1_8 emit1_8 gnd cap_cmim w=8.78u l=8.78u
-xce1_9 mid1 base1 emit1_9 gnd npn13G2 Nx=1
+xce1_9 mid1_9 base1 emit1_9 gnd npn13G2 Nx=1
 xre1_9 emit1_9 gnd gnd rppd w=10u l=2.45u
 xcpk1_9 emit1_9 gnd cap_cmim w=8.78u l=8.78u
-xce1_10 mid1 base1 emit1_10 gnd npn13G2 Nx=1
+xce1_10 mid1_10 base1 emit1_10 gnd npn13G2 Nx=1
 xre1_10 emit1_10 gnd gnd rppd w=10u l=2.45u
 xcpk1_10 emit1_10 gnd cap_cmim w=8.78u l=8.78u
-xce1_11 mid1 base1 emit1_11 gnd npn13G2 Nx=1
+xce1_11 mid1_11 base1 emit1_11 gnd npn13G2 Nx=1
 xre1_11 emit1_11 gnd gnd rppd w=10u l=2.45u
 xcpk1_11 emit1_11 gnd cap_cmim w=8.78u l=8.78u
-xce1_12 mid1 base1 emit1_12 gnd npn13G2 Nx=1
+xce1_12 mid1_12 base1 emit1_12 gnd npn13G2 Nx=1
 xre1_12 emit1_12 gnd gnd rppd w=10u l=2.45u
 xcpk1_12 emit1_12 gnd cap_cmim w=8.78u l=8.78u
-xcb1_1 c1 vcas mid1 gnd npn13G2 Nx=1
-xcb1_2 c1 vcas mid1 gnd npn13G2 Nx=1
-xcb1_3 c1 vcas mid1 gnd npn13G2 Nx=1
-xcb1_4 c1 vcas mid1 gnd npn13G2 Nx=1
-xcb1_5 c1 vcas mid1 gnd npn13G2 Nx=1
-xcb1_6 c1 vcas mid1 gnd npn13G2 Nx=1
-xcb1_7 c1 vcas mid1 gnd npn13G2 Nx=1
-xcb1_8 c1 vcas mid1 gnd npn13G2 Nx=1
-xcb1_9 c1 vcas mid1 gnd npn13G2 Nx=1
-xcb1_10 c1 vcas mid1 gnd npn13G2 Nx=1
-xcb1_11 c1 vcas mid1 gnd npn13G2 Nx=1
-xcb1_12 c1 vcas mid1 gnd npn13G2 Nx=1
+xcb1_1 c1 vcas mid1_1 gnd npn13G2 Nx=1
+xcb1_2 c1 vcas mid1_2 gnd npn13G2 Nx=1
+xcb1_3 c1 vcas mid1_3 gnd npn13G2 Nx=1
+xcb1_4 c1 vcas mid1_4 gnd npn13G2 Nx=1
+xcb1_5 c1 vcas mid1_5 gnd npn13G2 Nx=1
+xcb1_6 c1 vcas mid1_6 gnd npn13G2 Nx=1
+xcb1_7 c1 vcas mid1_7 gnd npn13G2 Nx=1
+xcb1_8 c1 vcas mid1_8 gnd npn13G2 Nx=1
+xcb1_9 c1 vcas mid1_9 gnd npn13G2 Nx=1
+xcb1_10 c1 vcas mid1_10 gnd npn13G2 Nx=1
+xcb1_11 c1 vcas mid1_11 gnd npn13G2 Nx=1
+xcb1_12 c1 vcas mid1_12 gnd npn13G2 Nx=1
+xcvcas1 vcas gnd cap_cmim w=25u l=25u   ; 0.94 pF beside the common-base devices, against the rail's inductance
 
 * CELL 2
 xcs2 b2 base2 cap_cmim w=13.86u l=13.86u
@@ -73,18 +74,19 @@ xfeed2_7 feed2_6 feed2_7 gnd rppd w=1u l=7.51u
 xfeed2_8 feed2_7 feed2_8 gnd rppd w=1u l=7.51u
 xfeed2_9 feed2_8 feed2_9 gnd rppd w=1u l=7.51u
 xfeed2_10 feed2_9 base2 gnd rppd w=1u l=7.51u
-xce2_1 mid2 base2 emit2_1 gnd npn13G2 Nx=1
+xce2_1 mid2_1 base2 emit2_1 gnd npn13G2 Nx=1
 xre2_1 emit2_1 gnd gnd rppd w=10u l=2.45u
 xcpk2_1 emit2_1 gnd cap_cmim w=8.78u l=8.78u
-xce2_2 mid2 base2 emit2_2 gnd npn13G2 Nx=1
+xce2_2 mid2_2 base2 emit2_2 gnd npn13G2 Nx=1
 xre2_2 emit2_2 gnd gnd rppd w=10u l=2.45u
 xcpk2_2 emit2_2 gnd cap_cmim w=8.78u l=8.78u
-xce2_3 mid2 base2 emit2_3 gnd npn13G2 Nx=1
+xce2_3 mid2_3 base2 emit2_3 gnd npn13G2 Nx=1
 xre2_3 emit2_3 gnd gnd rppd w=10u l=2.45u
 xcpk2_3 emit2_3 gnd cap_cmim w=8.78u l=8.78u
-xcb2_1 c2 vcas mid2 gnd npn13G2 Nx=1
-xcb2_2 c2 vcas mid2 gnd npn13G2 Nx=1
-xcb2_3 c2 vcas mid2 gnd npn13G2 Nx=1
+xcb2_1 c2 vcas mid2_1 gnd npn13G2 Nx=1
+xcb2_2 c2 vcas mid2_2 gnd npn13G2 Nx=1
+xcb2_3 c2 vcas mid2_3 gnd npn13G2 Nx=1
+xcvcas2 vcas gnd cap_cmim w=14u l=14u   ; 0.29 pF
 
 * CELL 3
 xcs3 b3 base3 cap_cmim w=11.31u l=11.31u
@@ -98,14 +100,15 @@ xfeed3_7 feed3_6 feed3_7 gnd rppd w=1u l=11.40u
 xfeed3_8 feed3_7 feed3_8 gnd rppd w=1u l=11.40u
 xfeed3_9 feed3_8 feed3_9 gnd rppd w=1u l=11.40u
 xfeed3_10 feed3_9 base3 gnd rppd w=1u l=11.40u
-xce3_1 mid3 base3 emit3_1 gnd npn13G2 Nx=1
+xce3_1 mid3_1 base3 emit3_1 gnd npn13G2 Nx=1
 xre3_1 emit3_1 gnd gnd rppd w=10u l=2.45u
 xcpk3_1 emit3_1 gnd cap_cmim w=8.78u l=8.78u
-xce3_2 mid3 base3 emit3_2 gnd npn13G2 Nx=1
+xce3_2 mid3_2 base3 emit3_2 gnd npn13G2 Nx=1
 xre3_2 emit3_2 gnd gnd rppd w=10u l=2.45u
 xcpk3_2 emit3_2 gnd cap_cmim w=8.78u l=8.78u
-xcb3_1 c3 vcas mid3 gnd npn13G2 Nx=1
-xcb3_2 c3 vcas mid3 gnd npn13G2 Nx=1
+xcb3_1 c3 vcas mid3_1 gnd npn13G2 Nx=1
+xcb3_2 c3 vcas mid3_2 gnd npn13G2 Nx=1
+xcvcas3 vcas gnd cap_cmim w=14u l=14u
 
 * CELL 4
 xcs4 b4 base4 cap_cmim w=8.00u l=8.00u
@@ -119,11 +122,9 @@ xfeed4_7 feed4_6 feed4_7 gnd rppd w=1u l=23.07u
 xfeed4_8 feed4_7 feed4_8 gnd rppd w=1u l=23.07u
 xfeed4_9 feed4_8 feed4_9 gnd rppd w=1u l=23.07u
 xfeed4_10 feed4_9 base4 gnd rppd w=1u l=23.07u
-xce4_1 mid4 base4 emit4_1 gnd npn13G2 Nx=1
+xce4_1 mid4_1 base4 emit4_1 gnd npn13G2 Nx=1
 xre4_1 emit4_1 gnd gnd rppd w=10u l=2.45u
 xcpk4_1 emit4_1 gnd cap_cmim w=8.78u l=8.78u
-xcb4_1 c4 vcas mid4 gnd npn13G2 Nx=1
-
-* CASCODE BASE DECOUPLING
-xcdec vcas gnd cap_cmim w=30u l=30u   ; 1.4 pF keeps every common-base device grounded at RF
+xcb4_1 c4 vcas mid4_1 gnd npn13G2 Nx=1
+xcvcas4 vcas gnd cap_cmim w=14u l=14u
 .ends ndpa_core
