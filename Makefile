@@ -1,22 +1,29 @@
 include rtl/rtl.mk
 
 CONFIG := signoff/beitaperdriver.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := sparam compression calibrate
 
-.PHONY: all build test signoff typical review clean
+.PHONY: all build layout test signoff typical review crossed clean
 
 all: build
 
 # BUILD
-build: rtl-cosim
+build: rtl-cosim layout
+
+# LAYOUT
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout:
+	$(PYTHON_EXE) layout/ndpa_core.py build/layout/ndpa_core.gds
 
 # TESTS
 test: build
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 signoff: build
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # TYPICAL BENCHES
 typical: build
@@ -26,9 +33,37 @@ typical: build
 	done
 
 # DESIGN-REVIEW RUNS
+# Each bench's printout goes to build/review/BENCH.txt, its run folders to build/review/BENCH.
+# A missed row or a failed run is written there and the next bench still runs.
+# REVIEW_FLAGS=--schematic runs them on the schematic core in place of its extraction.
+REVIEW_CORNERS := tt,ss_hot,ss_cold,ff_cold
+REVIEW_SAMPLES := 300
+REVIEW_JOBS := 2
+REVIEW_FLAGS :=
+REVIEW_BENCHES := code_sweep cascode_load settling comparator_check comparator_speed one_cell taps vcas_rail
+
+define review_run
+signoff sim $(CONFIG) $(1) $(2) $(REVIEW_FLAGS) -j $(REVIEW_JOBS) --out build/review/$(1) > build/review/$(1).txt \
+  || echo "signoff sim $(1) exited with an error" >> build/review/$(1).txt; cat build/review/$(1).txt
+endef
+
 review: build
-	python3 benches/review/review.py --work build/review
-	python3 benches/review/one_cell.py --work build/review
+	mkdir -p build/review
+	for bench in $(REVIEW_BENCHES); do \
+	  $(call review_run,$$bench,--corner $(REVIEW_CORNERS)); \
+	done
+	$(call review_run,power,--corner tt)
+	$(call review_run,comparator,--samples $(REVIEW_SAMPLES))
+	$(call review_run,mismatch,--samples $(REVIEW_SAMPLES))
+	! grep -l 'exited with an error' build/review/*.txt
+
+# CROSSED CORNERS
+# The specification's ranges crossed beyond the locked corners, with two mismatch samples
+CROSSED_CORNERS := ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs
+CROSSED_BENCHES := sparam compression mismatch comparator powerup calibrate
+
+crossed: build
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 2 --out build/crossed
 
 clean: rtl-clean
 	rm -rf build

@@ -12,9 +12,9 @@ xfeed_8 feed_7 feed_8 gnd rppd w=1u l=11.40u
 xfeed_9 feed_8 feed_9 gnd rppd w=1u l=11.40u
 xfeed_10 feed_9 base gnd rppd w=1u l=11.40u
 xdio_1 vbias base emit_1 gnd npn13G2 Nx=1   ; same unit as the cells
-xre_1 emit_1 gnd gnd rppd w=10u l=2.45u
+xre_1 emit_1 gnd gnd rppd w=10u l=3.00u
 xdio_2 vbias base emit_2 gnd npn13G2 Nx=1
-xre_2 emit_2 gnd gnd rppd w=10u l=2.45u
+xre_2 emit_2 gnd gnd rppd w=10u l=3.00u
 xcbias vbias gnd cap_cmim w=50u l=50u   ; 3.7 pF
 cwire_vbias vbias gnd 150f
 

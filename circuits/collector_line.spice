@@ -11,14 +11,13 @@ xl3 c3 c4 inductor_q15 l=434p   ; 54.5 ohm
 xl4 c4 feed inductor_q15 l=398p   ; 50 ohm, the pad makes up its far half
 
 * TAP CAPACITANCE
-xc1 c1 gnd cap_cmim w=2.66u l=2.66u   ; 40 fF less cell 1's 24 fF
-xc2 c2 gnd cap_cmim w=7.63u l=7.63u   ; 99.5 fF less cell 2
-xc3 c3 gnd cap_cmim w=9.02u l=9.02u   ; 132.5 fF less cell 3
-xc4 c4 gnd cap_cmim w=9.8u l=9.8u   ; 152.5 fF less cell 4
-cwire_c1 c1 gnd 5f
-cwire_c2 c2 gnd 5f
-cwire_c3 c3 gnd 5f
-cwire_c4 c4 gnd 5f
+* Each tap makes up its sections' share with the extracted core's loading at
+* 10 GHz (taps bench). Cell 1 and its wiring put 60 fF on c1, 20 fF over the
+* pi end, so c1 has no cap of its own. A half inductor into the dump would take
+* the whole 80 fF, but its rising impedance tilted S21 up by 1.5 dB.
+xc2 c2 gnd cap_cmim w=7.42u l=7.42u   ; 99.5 fF less cell 2's 16 fF
+xc3 c3 gnd cap_cmim w=8.94u l=8.94u   ; 132.5 fF less cell 3's 11 fF
+xc4 c4 gnd cap_cmim w=9.81u l=9.81u   ; 152.5 fF less cell 4's 7 fF
 
 * OUTPUT DC BLOCK
 xcblock feed rf_out cap_cmim w=115.4u l=115.4u   ; 20 pF, 0.16 GHz corner into 50 ohm

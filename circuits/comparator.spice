@@ -2,18 +2,18 @@
 
 * SENSE AND REFERENCE RESISTORS
 * The sense resistor is ten pieces of the reference's length, so both run at the
-* same field at balance. Their widths set the ratio of 97.78 (19.56 mA to 200 uA).
+* same field at balance. Their widths set the ratio of 110 (22 mA to 200 uA).
 * Kelvin-connect rep at the replica collectors: 0.1 ohm of wire is 0.8% of it.
-xrsense_1 vcc rep gnd rppd w=58.77u l=28.61u   ; 12.77 ohm in all
-xrsense_2 vcc rep gnd rppd w=58.77u l=28.61u
-xrsense_3 vcc rep gnd rppd w=58.77u l=28.61u
-xrsense_4 vcc rep gnd rppd w=58.77u l=28.61u
-xrsense_5 vcc rep gnd rppd w=58.77u l=28.61u
-xrsense_6 vcc rep gnd rppd w=58.77u l=28.61u
-xrsense_7 vcc rep gnd rppd w=58.77u l=28.61u
-xrsense_8 vcc rep gnd rppd w=58.77u l=28.61u
-xrsense_9 vcc rep gnd rppd w=58.77u l=28.61u
-xrsense_10 vcc rep gnd rppd w=58.77u l=28.61u
+xrsense_1 vcc rep gnd rppd w=66.12u l=28.61u   ; 11.36 ohm in all, 110 to 1 against the reference
+xrsense_2 vcc rep gnd rppd w=66.12u l=28.61u
+xrsense_3 vcc rep gnd rppd w=66.12u l=28.61u
+xrsense_4 vcc rep gnd rppd w=66.12u l=28.61u
+xrsense_5 vcc rep gnd rppd w=66.12u l=28.61u
+xrsense_6 vcc rep gnd rppd w=66.12u l=28.61u
+xrsense_7 vcc rep gnd rppd w=66.12u l=28.61u
+xrsense_8 vcc rep gnd rppd w=66.12u l=28.61u
+xrsense_9 vcc rep gnd rppd w=66.12u l=28.61u
+xrsense_10 vcc rep gnd rppd w=66.12u l=28.61u
 xrref vcc refn gnd rppd w=6u l=28.61u   ; 1249 ohm
 
 * REFERENCE SINK

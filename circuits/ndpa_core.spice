@@ -13,41 +13,41 @@ xfeed1_8 feed1_7 feed1_8 gnd rppd w=1u l=1.67u
 xfeed1_9 feed1_8 feed1_9 gnd rppd w=1u l=1.67u
 xfeed1_10 feed1_9 base1 gnd rppd w=1u l=1.67u
 xce1_1 mid1_1 base1 emit1_1 gnd npn13G2 Nx=1   ; 1.22 mA a unit
-xre1_1 emit1_1 gnd gnd rppd w=10u l=2.45u   ; 70 ohm, sets the unit's transconductance and dilutes its area draw
-xcpk1_1 emit1_1 gnd cap_cmim w=8.78u l=8.78u   ; 117 fF across RE lifts the unit by 1.5 dB at 18 GHz against the lines' loss
+xre1_1 emit1_1 gnd gnd rppd w=10u l=3.00u   ; 85 ohm, sets the unit's transconductance and dilutes its area draw
+xcpk1_1 emit1_1 gnd cap_cmim w=8.00u l=8.00u   ; 97 fF across RE (8.3 ps) lifts the unit toward 18 GHz against the lines' loss
 xce1_2 mid1_2 base1 emit1_2 gnd npn13G2 Nx=1
-xre1_2 emit1_2 gnd gnd rppd w=10u l=2.45u
-xcpk1_2 emit1_2 gnd cap_cmim w=8.78u l=8.78u
+xre1_2 emit1_2 gnd gnd rppd w=10u l=3.00u
+xcpk1_2 emit1_2 gnd cap_cmim w=8.00u l=8.00u
 xce1_3 mid1_3 base1 emit1_3 gnd npn13G2 Nx=1
-xre1_3 emit1_3 gnd gnd rppd w=10u l=2.45u
-xcpk1_3 emit1_3 gnd cap_cmim w=8.78u l=8.78u
+xre1_3 emit1_3 gnd gnd rppd w=10u l=3.00u
+xcpk1_3 emit1_3 gnd cap_cmim w=8.00u l=8.00u
 xce1_4 mid1_4 base1 emit1_4 gnd npn13G2 Nx=1
-xre1_4 emit1_4 gnd gnd rppd w=10u l=2.45u
-xcpk1_4 emit1_4 gnd cap_cmim w=8.78u l=8.78u
+xre1_4 emit1_4 gnd gnd rppd w=10u l=3.00u
+xcpk1_4 emit1_4 gnd cap_cmim w=8.00u l=8.00u
 xce1_5 mid1_5 base1 emit1_5 gnd npn13G2 Nx=1
-xre1_5 emit1_5 gnd gnd rppd w=10u l=2.45u
-xcpk1_5 emit1_5 gnd cap_cmim w=8.78u l=8.78u
+xre1_5 emit1_5 gnd gnd rppd w=10u l=3.00u
+xcpk1_5 emit1_5 gnd cap_cmim w=8.00u l=8.00u
 xce1_6 mid1_6 base1 emit1_6 gnd npn13G2 Nx=1
-xre1_6 emit1_6 gnd gnd rppd w=10u l=2.45u
-xcpk1_6 emit1_6 gnd cap_cmim w=8.78u l=8.78u
+xre1_6 emit1_6 gnd gnd rppd w=10u l=3.00u
+xcpk1_6 emit1_6 gnd cap_cmim w=8.00u l=8.00u
 xce1_7 mid1_7 base1 emit1_7 gnd npn13G2 Nx=1
-xre1_7 emit1_7 gnd gnd rppd w=10u l=2.45u
-xcpk1_7 emit1_7 gnd cap_cmim w=8.78u l=8.78u
+xre1_7 emit1_7 gnd gnd rppd w=10u l=3.00u
+xcpk1_7 emit1_7 gnd cap_cmim w=8.00u l=8.00u
 xce1_8 mid1_8 base1 emit1_8 gnd npn13G2 Nx=1
-xre1_8 emit1_8 gnd gnd rppd w=10u l=2.45u
-xcpk1_8 emit1_8 gnd cap_cmim w=8.78u l=8.78u
+xre1_8 emit1_8 gnd gnd rppd w=10u l=3.00u
+xcpk1_8 emit1_8 gnd cap_cmim w=8.00u l=8.00u
 xce1_9 mid1_9 base1 emit1_9 gnd npn13G2 Nx=1
-xre1_9 emit1_9 gnd gnd rppd w=10u l=2.45u
-xcpk1_9 emit1_9 gnd cap_cmim w=8.78u l=8.78u
+xre1_9 emit1_9 gnd gnd rppd w=10u l=3.00u
+xcpk1_9 emit1_9 gnd cap_cmim w=8.00u l=8.00u
 xce1_10 mid1_10 base1 emit1_10 gnd npn13G2 Nx=1
-xre1_10 emit1_10 gnd gnd rppd w=10u l=2.45u
-xcpk1_10 emit1_10 gnd cap_cmim w=8.78u l=8.78u
+xre1_10 emit1_10 gnd gnd rppd w=10u l=3.00u
+xcpk1_10 emit1_10 gnd cap_cmim w=8.00u l=8.00u
 xce1_11 mid1_11 base1 emit1_11 gnd npn13G2 Nx=1
-xre1_11 emit1_11 gnd gnd rppd w=10u l=2.45u
-xcpk1_11 emit1_11 gnd cap_cmim w=8.78u l=8.78u
+xre1_11 emit1_11 gnd gnd rppd w=10u l=3.00u
+xcpk1_11 emit1_11 gnd cap_cmim w=8.00u l=8.00u
 xce1_12 mid1_12 base1 emit1_12 gnd npn13G2 Nx=1
-xre1_12 emit1_12 gnd gnd rppd w=10u l=2.45u
-xcpk1_12 emit1_12 gnd cap_cmim w=8.78u l=8.78u
+xre1_12 emit1_12 gnd gnd rppd w=10u l=3.00u
+xcpk1_12 emit1_12 gnd cap_cmim w=8.00u l=8.00u
 xcb1_1 c1 vcas mid1_1 gnd npn13G2 Nx=1
 xcb1_2 c1 vcas mid1_2 gnd npn13G2 Nx=1
 xcb1_3 c1 vcas mid1_3 gnd npn13G2 Nx=1
@@ -75,18 +75,19 @@ xfeed2_8 feed2_7 feed2_8 gnd rppd w=1u l=7.51u
 xfeed2_9 feed2_8 feed2_9 gnd rppd w=1u l=7.51u
 xfeed2_10 feed2_9 base2 gnd rppd w=1u l=7.51u
 xce2_1 mid2_1 base2 emit2_1 gnd npn13G2 Nx=1
-xre2_1 emit2_1 gnd gnd rppd w=10u l=2.45u
-xcpk2_1 emit2_1 gnd cap_cmim w=8.78u l=8.78u
+xre2_1 emit2_1 gnd gnd rppd w=10u l=3.00u
+xcpk2_1 emit2_1 gnd cap_cmim w=8.00u l=8.00u
 xce2_2 mid2_2 base2 emit2_2 gnd npn13G2 Nx=1
-xre2_2 emit2_2 gnd gnd rppd w=10u l=2.45u
-xcpk2_2 emit2_2 gnd cap_cmim w=8.78u l=8.78u
+xre2_2 emit2_2 gnd gnd rppd w=10u l=3.00u
+xcpk2_2 emit2_2 gnd cap_cmim w=8.00u l=8.00u
 xce2_3 mid2_3 base2 emit2_3 gnd npn13G2 Nx=1
-xre2_3 emit2_3 gnd gnd rppd w=10u l=2.45u
-xcpk2_3 emit2_3 gnd cap_cmim w=8.78u l=8.78u
+xre2_3 emit2_3 gnd gnd rppd w=10u l=3.00u
+xcpk2_3 emit2_3 gnd cap_cmim w=8.00u l=8.00u
 xcb2_1 c2 vcas mid2_1 gnd npn13G2 Nx=1
 xcb2_2 c2 vcas mid2_2 gnd npn13G2 Nx=1
 xcb2_3 c2 vcas mid2_3 gnd npn13G2 Nx=1
-xcvcas2 vcas gnd cap_cmim w=14u l=14u   ; 0.29 pF
+xcvcas2 vcas damp2 cap_cmim w=14u l=14u   ; 0.29 pF
+xrdamp2 damp2 gnd gnd rppd w=10u l=0.62u   ; 20 ohm damps the vcas rail's inductance against the local cap
 
 * CELL 3
 xcs3 b3 base3 cap_cmim w=11.31u l=11.31u
@@ -101,14 +102,15 @@ xfeed3_8 feed3_7 feed3_8 gnd rppd w=1u l=11.40u
 xfeed3_9 feed3_8 feed3_9 gnd rppd w=1u l=11.40u
 xfeed3_10 feed3_9 base3 gnd rppd w=1u l=11.40u
 xce3_1 mid3_1 base3 emit3_1 gnd npn13G2 Nx=1
-xre3_1 emit3_1 gnd gnd rppd w=10u l=2.45u
-xcpk3_1 emit3_1 gnd cap_cmim w=8.78u l=8.78u
+xre3_1 emit3_1 gnd gnd rppd w=10u l=3.00u
+xcpk3_1 emit3_1 gnd cap_cmim w=8.00u l=8.00u
 xce3_2 mid3_2 base3 emit3_2 gnd npn13G2 Nx=1
-xre3_2 emit3_2 gnd gnd rppd w=10u l=2.45u
-xcpk3_2 emit3_2 gnd cap_cmim w=8.78u l=8.78u
+xre3_2 emit3_2 gnd gnd rppd w=10u l=3.00u
+xcpk3_2 emit3_2 gnd cap_cmim w=8.00u l=8.00u
 xcb3_1 c3 vcas mid3_1 gnd npn13G2 Nx=1
 xcb3_2 c3 vcas mid3_2 gnd npn13G2 Nx=1
-xcvcas3 vcas gnd cap_cmim w=14u l=14u
+xcvcas3 vcas damp3 cap_cmim w=14u l=14u
+xrdamp3 damp3 gnd gnd rppd w=10u l=0.62u
 
 * CELL 4
 xcs4 b4 base4 cap_cmim w=8.00u l=8.00u
@@ -123,8 +125,9 @@ xfeed4_8 feed4_7 feed4_8 gnd rppd w=1u l=23.07u
 xfeed4_9 feed4_8 feed4_9 gnd rppd w=1u l=23.07u
 xfeed4_10 feed4_9 base4 gnd rppd w=1u l=23.07u
 xce4_1 mid4_1 base4 emit4_1 gnd npn13G2 Nx=1
-xre4_1 emit4_1 gnd gnd rppd w=10u l=2.45u
-xcpk4_1 emit4_1 gnd cap_cmim w=8.78u l=8.78u
+xre4_1 emit4_1 gnd gnd rppd w=10u l=3.00u
+xcpk4_1 emit4_1 gnd cap_cmim w=8.00u l=8.00u
 xcb4_1 c4 vcas mid4_1 gnd npn13G2 Nx=1
-xcvcas4 vcas gnd cap_cmim w=14u l=14u
+xcvcas4 vcas damp4 cap_cmim w=14u l=14u
+xrdamp4 damp4 gnd gnd rppd w=10u l=0.62u
 .ends ndpa_core

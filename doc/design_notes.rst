@@ -91,3 +91,67 @@ reset code still fell from 25.3 to 23.3 mA over the first 120 ns of the search,
 so the precalibration figure read high and the MSB was decided on a moving
 value. The calibrate bench holds reset for 1 us, as a power-on reset would,
 and the precalibration spread at tt became 21.7 to 23.3 mA.
+
+Probe names lost in the extraction
+----------------------------------
+
+The units of cells 1 to 3 are identical, so the first extraction of the drawn
+core matched them to the schematic without names (``X84`` with nets such as
+``emitter___``), and the sparam bench's operating-point probes of xce1_1 and the
+others would have vanished. The layout script now puts a text label on every
+mid, emitter and base net in the top cell. Every xce and xcb keeps its name, and
+the hand calculation runs on the extracted core.
+
+Open vcas caps in the first layout
+----------------------------------
+
+LVS of the first layout found three extra cap_cmim. The 14 um vcas caps of
+cells 2 to 4 sat below the vcas rail, so their top plates connected to
+nothing. Each cap now reaches the rail, and its Metal5 runs down to the ground
+strap.
+
+Collector wiring of cell 1
+--------------------------
+
+The first drawing put 39.5 fF on c1, with 1.8 um via-stack pads on five metals
+and long collector leads. Pads of 0.8 um inside each common-base cell brought it
+to 30.1 fF. A riser beside the c1 spine also coupled 1.9 fF from c1 to base1
+around the cascode. The riser now rises through a split in the lower collector
+rail with the spines one pitch to either side, and the coupling is 0.35 fF.
+
+Line taps after extraction
+--------------------------
+
+The extracted core loads the taps more than the schematic at 10 GHz (taps
+bench): by 37, 14, 11 and 9 fF on b1 to b4 and by 26, 7, 6 and 4 fF on c1 to
+c4. The tap cap_cmim of both lines were re-balanced against the extracted
+loading and the wire estimates removed. Cell 1 and its wiring put 60 fF on c1,
+20 fF more than the pi end's 40 fF. A half inductor (398 pH) into the collector
+dump lets c1 carry a whole section, but its rising impedance sends more of cell
+1's current forward at the top of the band, and S21 at tt rose by 1.5 dB from 2
+to 18 GHz (flatness 1.54 dB). With the pi end kept and no cap at c1 the
+flatness was 0.89 dB and S22 the same, so that was kept.
+
+False operating point in the mismatch bench
+-------------------------------------------
+
+The cells' current was read from the choke's branch current after ``op``. In a
+few mismatch samples the branch current of an inductor kept a value after gmin
+stepping that broke KCL by up to 2.6 mA (tt sample 55 read 113.75%), and 100
+samples at tt read 1.69% sigma from such outliers alone. The bench now sums the
+18 common-base collector currents of the cells, as it does for the replica.
+
+Replica tracking limited by the cells' own area draw
+----------------------------------------------------
+
+The 100-sample sigma of release 0.1 (0.98 to 1.05%) was flattered by its
+seeds. 300 samples of the same design at tt gave 1.145%, over the 1.1% row. A
+fit of the ratio on the mean drawn area gave a slope of 0.34 at 70 ohm, so the
+cells' 18 units alone give about 0.74% and the replica's as much. The emitter
+rppd went to 85 ohm and the replica to 18 units (1.050% over 300 samples at tt,
+schematic), which leaves 4 mW of the 125 mW at tt and S21 at 10.5 dB at ss_hot
+on the extracted core. The feed adds little, because a larger unit's beta rises
+with its area and its base current hardly moves. The extracted core draws new
+samples and read 1.10 to 1.14% over 100 samples, so the row is open
+(runs/attempts/replica_tracking-1 to -3). The remaining lever is the unit:
+twice as many units at half the current each would halve the area term.

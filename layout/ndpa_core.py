@@ -52,7 +52,7 @@ def microns(value):
 
 
 def parse(path):
-    """Sizes of every instance in the schematic, in um and as written."""
+    """Nets, model and sizes of every instance in the schematic, in um and as written."""
     devices = {}
     for line in open(path):
         line = line.split(";")[0].strip()
@@ -62,6 +62,7 @@ def parse(path):
         params = dict(word.split("=") for word in words if "=" in word)
         device = {key: microns(params[key]) for key in ("w", "l") if key in params}
         device["text"] = {key: params[key] for key in ("w", "l") if key in params}
+        *device["nets"], device["model"] = [word for word in words[1:] if "=" not in word]
         devices[words[0].lower()] = device
     return devices
 
@@ -376,6 +377,9 @@ def main(path):
         per_row = -(-count[c] // rows)
         cs = devices[f"xcs{c}"]
         vcap = devices[f"xcvcas{c}"]
+        damp = devices.get(f"xrdamp{c}")
+        if damp and (damp["model"] != "rppd" or vcap["nets"][1] not in damp["nets"][:2]):
+            damp = None
         pieces = sorted((k for k in devices if re.match(rf"xfeed{c}_\d+$", k)), key=lambda k: int(k.split("_")[1]))
         pieces = [devices[k] for k in pieces]
         ground_bar = 4.5 if rows == 2 else 0.0
@@ -389,7 +393,7 @@ def main(path):
                     mid + 2.0 + (len(pieces) - 1) * FEED_PITCH + pieces[0]["w"] + 1.0)
         plan.append(dict(number=c, rows=rows, per_row=per_row, x0=x, first=first, mid=mid,
                          end=end, stack_x=stack_x, cap_left=cap_left, right=right,
-                         cs=cs, vcap=vcap, pieces=pieces))
+                         cs=cs, vcap=vcap, damp=damp, pieces=pieces))
         x = right + 1.0
     core_right = x - 1.0
     core_top = max(upper.top if p["rows"] == 2 else lower.top for p in plan)
@@ -449,7 +453,19 @@ def main(path):
         vcap = p["vcap"]
         vcap_y = max(lower.strap_top + 0.6, lower.vcas_y + 1.0 - vcap["l"])
         d.cmim(vcap, p["cap_left"], vcap_y)
-        d.rect("Metal5", p["cap_left"] - 0.6, lower.strap_top - 0.1, p["cap_left"] + vcap["w"] + 0.6, vcap_y)
+        plate = lower.strap_top - 0.1
+        damp = p["damp"]
+        if damp:
+            # bottom plate off the strap, down through the damping resistor to the strap's Metal1
+            x = p["cap_left"] + (vcap["w"] - damp["w"]) / 2
+            d.rppd(damp, x, lower.re_y)
+            d.rect("Metal1", x + 0.02, lower.strap_top - 0.2, x + damp["w"] - 0.02, lower.re_y - 0.13)
+            plate = lower.re_y + damp["l"] + 0.13
+            for index in range(4):
+                d.rect(METALS[index], x + 0.02, plate, x + damp["w"] - 0.02, plate + 1.0)
+                d.via_array(index, x + 0.02, plate, x + damp["w"] - 0.02, plate + 1.0)
+            d.name("Metal5", vcap["nets"][1], p["cap_left"] + vcap["w"] / 2, plate + 0.5)
+        d.rect("Metal5", p["cap_left"] - 0.6, plate, p["cap_left"] + vcap["w"] + 0.6, vcap_y)
         d.stack(p["stack_x"], lower.vcas_y, 2, 5, width=1.0)
         d.rect("TopMetal1", p["stack_x"] - 0.95, lower.vcas_y - 0.95, p["cap_left"] + 1.0, lower.vcas_y + 0.95)
         if p["rows"] == 2:

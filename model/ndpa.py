@@ -7,15 +7,16 @@ Q_INDUCTOR = 15.0
 F_Q = 10e9
 
 # TYPICAL ELEMENT VALUES
-# Tap capacitances are the drawn MIM plus the estimated wire load.
+# Tap capacitances are the line's MIM plus the drawn core's wiring, taken as
+# the extracted core's loading at 10 GHz less the schematic core's (taps bench).
 BASE_LINE = {
     "arms": [199e-12, 398e-12, 398e-12, 398e-12, 199e-12],
-    "taps": [81e-15, 139.5e-15, 146e-15, 152.5e-15],
+    "taps": [(56.4 + 36.7) * 1e-15, (127.3 + 13.7) * 1e-15, (134.9 + 11.3) * 1e-15, (143.0 + 8.5) * 1e-15],
     "dump": 50.0,
 }
 COLLECTOR_LINE = {
     "arms": [796e-12, 531e-12, 434e-12, 398e-12],
-    "taps": [16e-15, 93.5e-15, 128.5e-15, 150.5e-15],
+    "taps": [26.0e-15, (83.8 + 7.3) * 1e-15, (121.3 + 5.5) * 1e-15, (145.9 + 3.8) * 1e-15],
     "dump": 100.0,
     "dump_block": 10e-12,
     "output_block": 20e-12,
@@ -26,8 +27,8 @@ UNITS = [12, 3, 2, 1]
 UNIT = {
     "series_cap": 97e-15,
     "feed": 60e3,
-    "emitter_resistor": 70.0,
-    "emitter_cap": 117e-15,
+    "emitter_resistor": 85.0,
+    "emitter_cap": 97.3e-15,
     "card_re": 28.52,
     "card_rbx": 26.7,
 }

@@ -1,12 +1,10 @@
-* cascode base voltage against the common-base base current
-.include corner.sp
-.include bias.spice
+beitaperdriver cascode base voltage against the common-base base current
 
 * SUPPLIES
-vcc vcc 0 {vsup}
-vpa vcc_pa 0 {vsup}
+vcc vcc 0 {vdd}
+vcc_pa vcc_pa 0 {vdd}
 vnref nref 0 1.0
-idio 0 vbias 2.6m
+idiode 0 vbias 2.6m
 
 * BASE CURRENT
 * Positive is drawn from vcas by the common-base bases, negative is pushed in
@@ -18,11 +16,14 @@ xbias vcc vcc_pa 0 nref vbias vcas bias
 .control
 dc ibase -600u 600u 10u
 let drop = v(vcc_pa) - v(vcas)
-meas dc reverse when drop = 0.3
-meas dc forward when drop = 0.5
-meas dc zero find drop at=0
-let reverse_ua = reverse * 1e6
-let forward_ua = forward * 1e6
-echo cascode $&zero $&reverse_ua $&forward_ua
+meas dc pushed when drop = 0.3
+meas dc drawn when drop = 0.5
+meas dc unloaded find drop at=0
+let unloaded_v = unloaded
+let pushed_ua = -pushed * 1e6
+let drawn_ua = drawn * 1e6
+echo "unloaded_v = $&unloaded_v"
+echo "pushed_ua = $&pushed_ua"
+echo "drawn_ua = $&drawn_ua"
 .endc
 .end

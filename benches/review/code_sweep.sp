@@ -1,44 +1,72 @@
-* code sweep of the bias chain with cells, replica and comparator
-.include corner.sp
-.include ndpa_core.spice
-.include dac.spice
-.include bias.spice
-.include replica.spice
-.include comparator.spice
-.include code_pins.inc
-.include chain.inc
+beitaperdriver bias chain at DC over every code
+.include circuits/beitaperdriver.spice
+.param code=32
+
+* SUPPLIES AND REFERENCE
+vcc_pa vcc_pa 0 {vdd}
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+iref vcc iref 100u
+
+* CODE PINS
+vcode5 code5_drive 0 {vddd*(int(code/32)-2*int(code/64))}
+vcode4 code4_drive 0 {vddd*(int(code/16)-2*int(code/32))}
+vcode3 code3_drive 0 {vddd*(int(code/8)-2*int(code/16))}
+vcode2 code2_drive 0 {vddd*(int(code/4)-2*int(code/8))}
+vcode1 code1_drive 0 {vddd*(int(code/2)-2*int(code/4))}
+vcode0 code0_drive 0 {vddd*(code-2*int(code/2))}
+rcode5 code5_drive code5 50
+rcode4 code4_drive code4 50
+rcode3 code3_drive code3 50
+rcode2 code2_drive code2 50
+rcode1 code1_drive code1 50
+rcode0 code0_drive code0 50
+
+* RF PORTS AT REST
+rsource rf_in 0 50
+rload rf_out 0 50
+cpad rf_out 0 80f
+
+xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp beitaperdriver
 
 .control
-let step = 0
-while step < 64
-  alterparam code = $&step
+shell rm -f sweep.txt
+let code = 0
+while code < 64
+  alterparam code = $&code
   reset
   op
 
-  * currents and nodes
-  let icell = i(vm1) + i(vm2) + i(vm3) + i(vm4)
-  let irep = i(vmrep)
-  let margin = @n.xdac.xpout.nsg13_hv_pmos[vsat]
-  echo sweep $&step $&icell $&irep $&v(cmp) $&v(vddd) $&v(vbias) $&v(vcas) $&v(vcc_pa) $&margin
+  * Cells and replica are summed at their common-base collectors, because the
+  * choke's branch current can break KCL by mA after gmin stepping
+  let cells = 0
+  foreach unit 1_1 1_2 1_3 1_4 1_5 1_6 1_7 1_8 1_9 1_10 1_11 1_12 2_1 2_2 2_3 3_1 3_2 4_1
+    let cells = cells + @q.xdut.xcore.xcb{$unit}.qnpn13g2[ic]
+  end
+  let replica = 0
+  foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+    let replica = replica + @q.xdut.xreplica.xcb_{$unit}.qnpn13g2[ic]
+  end
+  let level = v(cmp) / v(vddd)
+  let vbias = v(xdut.vbias)
+  let cascode = v(vcc_pa) - v(xdut.vcas)
+  let margin = @n.xdut.xdac.xpout.nsg13_hv_pmos[vsat]
 
   * largest collector-emitter voltages
   let diode = 0
   foreach unit 1 2
-    let vce = v(vbias) - v(xbias.emit_$unit)
-    if vce > diode
-      let diode = vce
-    end
+    let vce = v(xdut.vbias) - v(xdut.xbias.emit_$unit)
+    let diode = (diode + vce + abs(diode - vce)) / 2
   end
   let lower = 0
-  foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    let vce = v(xrep.mid) - v(xrep.emit_$unit)
-    if vce > lower
-      let lower = vce
-    end
+  foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+    let vce = v(xdut.xreplica.mid) - v(xdut.xreplica.emit_$unit)
+    let lower = (lower + vce + abs(lower - vce)) / 2
   end
-  let upper = v(rep) - v(xrep.mid)
-  echo vce $&step $&diode $&lower $&upper
-  let step = step + 1
+  let upper = v(xdut.rep) - v(xdut.xreplica.mid)
+
+  echo $&code $&cells $&replica $&level $&vbias $&cascode $&margin $&diode $&lower $&upper >> sweep.txt
+  let code = code + 1
 end
 .endc
 .end

@@ -1,56 +1,52 @@
-* comparator decision point, edges, hysteresis and gain, nominal
-.include corner.sp
-.include dac.spice
-.include comparator.spice
-
-.param irep=19.5556m
+beitaperdriver comparator decision point, edges, hysteresis and gain
 
 * SUPPLIES AND REFERENCE
-vcc vcc 0 {vsup}
-vdd vddd 0 {vlog}
-iref 0 iref 100u
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+iref vcc iref 100u
 
 * REFERENCE DIODE
-* The DAC is present for its reference diode only.
+* The DAC is here for its reference diode alone, as in the comparator bench.
 xdac vcc vddd 0 iref nref 0 0 0 0 0 0 vbias dac
 vbias vbias 0 1.1
 
 * COMPARATOR
-irp rep 0 dc {irep} ac 1
+.param irep=22m
+irep rep 0 dc {irep} ac 1
 xcmp vcc vddd 0 nref rep cmp comparator
 
 .control
 * coarse search
-dc irp 18.8m 20.4m 10u
+dc irep 10m 30m 100u
 let level = v(cmp) / v(vddd)
 meas dc coarse when level = 0.5
-let start = coarse - 12u
-let stop = coarse + 12u
+let start = coarse - 120u
+let stop = coarse + 120u
 set lower = $&start
 set upper = $&stop
 
-* fine search, output as a fraction of vddd
-dc irp $lower $upper 40n
+* Fine search, output as a fraction of vddd
+dc irep $lower $upper 40n
 let level = v(cmp) / v(vddd)
 meas dc flip when level = 0.5
 meas dc edge_low when level = 0.1
 meas dc edge_high when level = 0.9
-let flip_ua = flip * 1e6
-let low_ua = edge_low * 1e6
-let high_ua = edge_high * 1e6
+let decision_ma = flip * 1000
+let transition_pct = 100 * (edge_high - edge_low) / flip
+echo "decision_ma = $&decision_ma"
+echo "transition_pct = $&transition_pct"
+set flipped = $&flip
 let below = flip * 0.99375
 let above = flip * 1.00625
-set decision = ( $&flip_ua $&low_ua $&high_ua )
-set flipped = $&flip
 set below = $&below
 set above = $&above
 
 * same search downwards, for hysteresis
-dc irp $upper $lower -40n
+dc irep $upper $lower -40n
 let level = v(cmp) / v(vddd)
 meas dc back when level = 0.5
-let back_ua = back * 1e6
-echo decision $decision $&back_ua
+let hysteresis_pct = 100 * ($flipped - back) / $flipped
+echo "hysteresis_pct = $&hysteresis_pct"
 
 * small-signal gain at the decision point
 alterparam irep = $flipped
@@ -59,18 +55,21 @@ op
 ac lin 1 10 10
 let stage1 = mag(v(xcmp.out1)) / mag(v(rep) - v(xcmp.refn))
 let stage2 = mag(v(xcmp.high)) / mag(v(rep) - v(xcmp.refn))
-echo gain $&stage1 $&stage2
+let gain_out1 = stage1
+let gain_shift = stage2
+echo "gain_out1 = $&gain_out1"
+echo "gain_shift = $&gain_shift"
 
 * output one LSB either side
 alterparam irep = $below
 reset
 op
-let level = v(cmp) / v(vddd)
-set low_level = $&level
+let cmp_below = v(cmp) / v(vddd)
+echo "cmp_below = $&cmp_below"
 alterparam irep = $above
 reset
 op
-let level = v(cmp) / v(vddd)
-echo lsb $low_level $&level
+let cmp_above = v(cmp) / v(vddd)
+echo "cmp_above = $&cmp_above"
 .endc
 .end

@@ -1,13 +1,13 @@
-* cell 1 alone, divider, transconductance and delay
-.include corner.sp
-.include ndpa_core.spice
+beitaperdriver cell 1 alone, divider, transconductance and delay
 
 * BIAS
-* vbias is set for the unit current by a DC search below
+* vbias is set for the unit current by a DC search below. V_CAS comes from the
+* bias block's divider, so that the core's local vcas caps do their work.
 .param vb=1.0
 vbias vbias 0 {vb}
-vcas vcas 0 {vsup-0.4}
-vsupply vcc 0 {vsup}
+vsupply vcc 0 {vdd}
+xbias vcc vcc 0 0 bias_diode vcas bias
+vdiode bias_diode 0 1.0
 
 * DRIVE AND LOADS
 vin b1 0 dc 0 ac 1
@@ -29,23 +29,51 @@ alterparam vb = $&bias_point
 reset
 op
 let unit_ma = i(vm1) / 12 * 1000
-let vbias_op = v(vbias)
-echo "bias $&vbias_op $&unit_ma"
+let vbias_v = v(vbias)
+let cascode_v = v(vcc) - v(vcas)
+echo "vbias_v = $&vbias_v"
+echo "unit_ma = $&unit_ma"
+echo "cascode_v = $&cascode_v"
+
+* largest Vce of the common-emitter and common-base devices, each unit's own mid node
+let lower = 0
+let upper = 0
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12
+  let vce = v(xcore.mid1_$unit) - v(xcore.emit1_$unit)
+  let lower = (lower + vce + abs(lower - vce)) / 2
+  let vce = v(c1) - v(xcore.mid1_$unit)
+  let upper = (upper + vce + abs(upper - vce)) / 2
+end
+echo "vce_ce_v = $&lower"
+echo "vce_cb_v = $&upper"
 
 ac lin 200 0.1G 20G
 let ratio = mag(v(xcore.base1) / v(b1))
 let transconductance = mag(i(vm1) / 12)
 let phase = unwrap(ph(i(vm1)))
 let delay = -deriv(phase) / (2 * pi)
+let mid = mag(v(xcore.mid1_1) / v(b1))
+let rail = mag(v(vcas) / v(b1))
 meas ac ratio_2 find ratio at=2G
 meas ac ratio_10 find ratio at=10G
 meas ac ratio_18 find ratio at=18G
+meas ac ratio_low find ratio at=0.1G
 meas ac gm_2 find transconductance at=2G
 meas ac gm_10 find transconductance at=10G
 meas ac gm_18 find transconductance at=18G
 meas ac delay_2 find delay at=2G
 meas ac delay_18 find delay at=18G
-meas ac ratio_low find ratio at=0.1G
-echo "cell $&ratio_2 $&ratio_10 $&ratio_18 $&gm_2 $&gm_10 $&gm_18 $&delay_2 $&delay_18 $&ratio_low"
+meas ac mid_18 find mid at=18G
+meas ac vcas_18 find rail at=18G
+let gm_2_ms = gm_2 * 1000
+let gm_10_ms = gm_10 * 1000
+let gm_18_ms = gm_18 * 1000
+let delay_2_ps = delay_2 * 1e12
+let delay_18_ps = delay_18 * 1e12
+echo "gm_2_ms = $&gm_2_ms"
+echo "gm_10_ms = $&gm_10_ms"
+echo "gm_18_ms = $&gm_18_ms"
+echo "delay_2_ps = $&delay_2_ps"
+echo "delay_18_ps = $&delay_18_ps"
 .endc
 .end

@@ -1,48 +1,101 @@
-* supply power at the trimmed code
-.include corner.sp
-.include ndpa_core.spice
-.include dac.spice
-.include bias.spice
-.include replica.spice
-.include comparator.spice
-.include code_pins.inc
-.include chain.inc
+beitaperdriver supply power at the trimmed code, RF off
+.include circuits/beitaperdriver.spice
+.param code=32
+
+* SUPPLIES AND REFERENCE
+vcc_pa vcc_pa 0 {vdd}
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+vhalf half 0 {vddd/2}
+iref vcc iref 100u
+
+* CODE PINS
+vcode5 code5_drive 0 {vddd*(int(code/32)-2*int(code/64))}
+vcode4 code4_drive 0 {vddd*(int(code/16)-2*int(code/32))}
+vcode3 code3_drive 0 {vddd*(int(code/8)-2*int(code/16))}
+vcode2 code2_drive 0 {vddd*(int(code/4)-2*int(code/8))}
+vcode1 code1_drive 0 {vddd*(int(code/2)-2*int(code/4))}
+vcode0 code0_drive 0 {vddd*(code-2*int(code/2))}
+rcode5 code5_drive code5 50
+rcode4 code4_drive code4 50
+rcode3 code3_drive code3 50
+rcode2 code2_drive code2 50
+rcode1 code1_drive code1 50
+rcode0 code0_drive code0 50
+
+* RF PORTS AT REST
+rsource rf_in 0 50
+rload rf_out 0 50
+cpad rf_out 0 80f
+
+xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp beitaperdriver
 
 .control
-* trim search as the controller does it
-let result = 0
-let bit = 32
-while bit > 0.5
-  let trial = result + bit
+* Trim search as the controller makes it, one bit a step from the reset code
+let code = 0
+let step = 32
+while step >= 1
+  let trial = code + step
   alterparam code = $&trial
   reset
   op
-  if v(cmp) < 0.5 * v(vddd)
-    let result = trial
+  if v(cmp) < v(half)
+    let code = trial
   end
-  let bit = bit / 2
+  let step = step / 2
 end
-alterparam code = $&result
+alterparam code = $&code
 reset
 op
-let icell = i(vm1) + i(vm2) + i(vm3) + i(vm4)
-let irep = i(vmrep)
-let idiode = @n.xdac.xpout.nsg13_hv_pmos[ids]
-echo trim $&result $&icell $&irep $&idiode
+echo "trim_code = $&code"
 
-* supplies from a transient
+* Currents at the operating point. Cells and replica are summed at their
+* common-base collectors, because the choke's branch current can break KCL by
+* mA after gmin stepping. The bias diode's feed is the DAC's output PMOS.
+let cells = 0
+foreach unit 1_1 1_2 1_3 1_4 1_5 1_6 1_7 1_8 1_9 1_10 1_11 1_12 2_1 2_2 2_3 3_1 3_2 4_1
+  let cells = cells + @q.xdut.xcore.xcb{$unit}.qnpn13g2[ic]
+end
+let replica = 0
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  let replica = replica + @q.xdut.xreplica.xcb_{$unit}.qnpn13g2[ic]
+end
+let diode = abs(@n.xdut.xdac.xpout.nsg13_hv_pmos[ids])
+let cells_ma = cells * 1000
+let replica_ma = replica * 1000
+let diode_ma = diode * 1000
+let replica_mw = replica * v(vcc) * 1000
+let diode_mw = diode * v(vcc) * 1000
+echo "cells_ma = $&cells_ma"
+echo "replica_ma = $&replica_ma"
+echo "diode_ma = $&diode_ma"
+echo "replica_mw = $&replica_mw"
+echo "diode_mw = $&diode_mw"
+set replica_fed = $&replica_mw
+set diode_fed = $&diode_mw
+
+* SUPPLIES FROM A TRANSIENT
+save v(vcc) v(vddd) i(vcc) i(vcc_pa) i(vddd) l.xdut.xchoke.xl.lcoil#branch
 tran 1n 200n
 meas tran ivcc avg i(vcc) from=100n to=200n
-meas tran ivpa avg i(vpa) from=100n to=200n
-meas tran ivdd avg i(vdd) from=100n to=200n
-let isum = i(vm1) + i(vm2) + i(vm3) + i(vm4)
-meas tran icells avg isum from=100n to=200n
-let pvcc = -ivcc * v(vcc)[0]
-let pvpa = -ivpa * v(vcc_pa)[0]
-let pvdd = -ivdd * v(vddd)[0]
-let pcells = icells * v(vcc_pa)[0]
-let pdivider = pvpa - pcells
-let piref = 100u * v(iref)[0]
-echo power $&pvcc $&pvpa $&pvdd $&pcells $&pdivider $&piref
+meas tran ivcc_pa avg i(vcc_pa) from=100n to=200n
+meas tran ivddd avg i(vddd) from=100n to=200n
+meas tran icells avg l.xdut.xchoke.xl.lcoil#branch from=100n to=200n
+let supply = v(vcc)[0]
+let logic = v(vddd)[0]
+let vcc_mw = -ivcc * supply * 1000
+let vcc_pa_mw = -ivcc_pa * supply * 1000
+let vddd_uw = -ivddd * logic * 1e6
+let cells_mw = icells * supply * 1000
+let divider_mw = vcc_pa_mw - cells_mw
+let rest_mw = vcc_mw - $replica_fed - $diode_fed
+let total_mw = vcc_mw + vcc_pa_mw + vddd_uw / 1000
+echo "vcc_mw = $&vcc_mw"
+echo "vcc_pa_mw = $&vcc_pa_mw"
+echo "vddd_uw = $&vddd_uw"
+echo "cells_mw = $&cells_mw"
+echo "divider_mw = $&divider_mw"
+echo "rest_mw = $&rest_mw"
+echo "total_mw = $&total_mw"
 .endc
 .end

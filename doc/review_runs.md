@@ -1,8 +1,10 @@
 # Bias chain review runs
 
-The bias chain sets the cells' 22 mA from the bench's 100 uA. The DAC mirrors iref into binary-weighted sinks and folds their sum through an HV PMOS mirror (1 to 8) into the bias diode, two units exactly like a cell unit with a 30 kohm feed. vbias drives the four cells and a 16-unit replica, whose collector current the comparator weighs against 200 uA from nref through a matched rppd ratio. V_CAS is a divider from vcc_pa. This note keeps the results of the design-review decks in benches/review. Every figure below, up to the section on the comparator's response, was taken with the first emitter rppd of 40.8 ohm (l = 1.3 um) and the first comparator; that section states its own conditions. The emitter rppd is now 70 ohm (see design_notes.rst), so the mismatch figures are those that led to the change, and `make review` reproduces the current ones.
+The bias chain sets the cells' 22 mA from the bench's 100 uA. The DAC mirrors iref into binary-weighted sinks and folds their sum through an HV PMOS mirror (1 to 8) into the bias diode, two units exactly like a cell unit with a 30 kohm feed. vbias drives the four cells and a replica of as many units (18), whose collector current the comparator weighs against 200 uA from nref through a matched rppd ratio. V_CAS is a divider from vcc_pa. This note describes the design-review benches and keeps their results. The current results come from `make review` on the circuits as they stand (85 ohm emitter rppd, 18 replica units, the second comparator, one mid node a unit and a local vcas cap beside each cell), on the schematic. The earlier results were taken through the former review script on earlier circuits, and each section says which.
 
 ## Blocks
+
+The key figures are those of the first review, with the 40.8 ohm emitter rppd and the first comparator. The comparator has since changed (see Comparator response below).
 
 | Block | Contents | Key figures at tt |
 |---|---|---|
@@ -13,16 +15,172 @@ The bias chain sets the cells' 22 mA from the bench's 100 uA. The DAC mirrors ir
 
 The bias block's vcc and nref ports are not used inside. An earlier V_CAS, a sink of 1 mA from nref into one rppd, followed the sheet resistance and reached 0.51 V below vcc_pa at ss_hot.
 
+
 ## Running
 
+The review benches are benches of signoff/beitaperdriver.toml that no row names. `signoff run` leaves such benches out (it lists them as not run), so they add nothing to CI, and `make review` runs them through `signoff sim` with two cores:
+
 ```
-python3 benches/review/review.py [sweep cascode power settle comparator mismatch parts] \
-    [--corners tt,ss_hot] [--samples 300] [--jobs 3] [--work build/bias/review]
+make review                            # every bench below; REVIEW_CORNERS, REVIEW_SAMPLES and REVIEW_JOBS can be set
+make review REVIEW_FLAGS=--schematic   # the same on the schematic core
+signoff sim signoff/beitaperdriver.toml code_sweep --corner ss_hot -j 2 --out build/review/code_sweep
 ```
 
-The runner writes a .spiceinit and a corner.sp (library sections, temperature, supplies, `.option seed`) into one folder per run and starts one ngspice process per run, three at a time. The kit draws its mismatch from `agauss` and `gauss` calls in the *_mismatch library sections, and `.option seed=N` fixes them: the same seed gives the same draws and the draws follow the netlist order. Seeds are 1000 + k (tt), 2000 + k (ss_hot), 3000 + k (ss_cold) and 4000 + k (ff_cold) for the ratio, and 500 above those for the comparator. The whole default run takes about 14 minutes on 3 cores: sweep 115 s, power 6 s, settle 37 s, comparator 279 s, mismatch 412 s.
+By default the core is simulated from its extraction, as in CI, and `make review` rebuilds the layout first. Each bench's printout (every figure of every run, or its range and sigma over the samples) is written to build/review/BENCH.txt, and the run folders with deck, log and post output are under build/review/BENCH/spec/BENCH/. The spec/table.md of these runs holds rows only, so it is empty except for the comparator and mismatch runs, which also judge comparator_decision and replica_tracking at 300 samples. signoff sets the corner, models, temperature and seed. With `--samples N`, sample k draws the mismatch of every part with seed k at every corner.
 
-## Code sweep
+| Bench | Deck | In make review | Figures |
+|---|---|---|---|
+| code_sweep | benches/review/code_sweep.sp, post code_sweep_post.py | four corners | cells at codes 0 and 63, smallest and largest step (% of 22 mA), monotonic (1 or 0), target_code (22 mA crossing), flip_code (cmp crossing); at the code below the flip the cells, replica, vbias, cascode_v (vcc_pa - vcas), margin_v (DAC output PMOS Vds - Vdsat) and the largest Vce of the bias diode and of the replica's common-emitter and common-base devices; the V_CAS drop range and the worst Vce over all codes, vbias and margin at code 63 |
+| cascode_load | benches/review/cascode_load.sp | four corners | unloaded_v (vcc_pa - vcas with no base current), pushed_ua and drawn_ua (base current that takes the drop to 0.3 V and to 0.5 V) |
+| power | benches/review/power.sp | tt | trim_code and the currents at it, then from a transient vcc_mw, vcc_pa_mw, vddd_uw, cells_mw, divider_mw, replica_mw, diode_mw, rest_mw (DAC sinks, comparator and the reference source), total_mw |
+| settling | benches/review/settling.sp | four corners | step_pct, replica error in LSB 60 and 100 ns after the code steps 31 to 32 and back, nref and its excursion in mV |
+| comparator_check | benches/review/comparator_check.sp, post benches/comparator_post.py | four corners | decision_ma, error_pct, transition_pct (cmp from 10 to 90% of vddd), hysteresis_pct, gain_out1, gain_shift, cmp_below and cmp_above (fraction of vddd one LSB either side) |
+| comparator_speed | benches/review/comparator_speed.sp | four corners | fall and rise delays to vddd/2 and to within 10% of the rail, cmp levels 300 ns after the steps, the comparator's own current from vcc and vddd |
+| one_cell | benches/review/one_cell.sp | four corners | vbias_v and unit_ma at 14.667 mA in cell 1, cascode_v, vce_ce_v and vce_cb_v over the 12 units, divider ratio, unit transconductance and delay at 2, 10 and 18 GHz, mid_18 and vcas_18 (mid1_1 and vcas over b1 at 18 GHz) |
+| vcas_rail | benches/review/vcas_rail.py (command) | four corners | k_min and delta_max from 0.1 to 40 GHz with the vcas rail inductance |
+| comparator | benches/comparator.sp, post comparator_post.py | 300 samples, four corners | error_pct (its CI row takes 100 samples) |
+| mismatch | benches/mismatch.sp | 300 samples, four corners | ratio_pct (its CI row takes 100 samples) |
+
+- code_sweep, power and settling simulate the whole driver with the code pins through 50 ohm and the RF ports at rest. At an operating point the cells and the replica are summed at their common-base collectors, because the choke's branch current can break KCL by mA after gmin stepping. The decks list the 18 replica units by name, so a replica of another size needs those lists changed. The power transient takes the cells at the choke, and settling follows the drop across the sense resistors. The former decks used a chain of their own, with the base line reduced to its 50 ohm dumps and ammeters at c1 to c4.
+- comparator_check, comparator_speed and the comparator bench drive rep with a bench current and take nref from the DAC's reference diode, with every bit off and the DAC output held at 1.1 V. comparator_speed steps around the comparator's own DC decision point, which it finds first.
+- one_cell sets vbias by a DC search for 14.667 mA in cell 1 and takes V_CAS from the bias block's divider, so the core's local vcas caps act as in the driver. It reads Vce from each unit's own mid node.
+- vcas_rail writes a copy of circuits/ndpa_core.spice (subcircuit ndpa_core_rail) in which the vcas devices of cells 2 to 4 sit on nodes of their own, each reached from the core's vcas pin through 0.15 nH, and runs a copy of benches/sparam.sp on it with 10 MHz steps. The rail's resonance with the local caps is narrow and the sparam bench's 0.1 GHz steps can step over it.
+- The former item parts (rppd alone or npn13G2 alone mismatched) has no counterpart, because a signoff sample draws the mismatch of every part.
+
+## Current results
+
+From one `make review REVIEW_FLAGS=--schematic` on the circuits with the 85 ohm emitter rppd, the 18-unit replica and the 110 to 1 sense ratio, every bench at tt, ss_hot, ss_cold and ff_cold unless stated. The core is the schematic, because the drawn core's GDS in build/ still had the 70 ohm emitters at the time. The whole run took 40 minutes on two cores, most of it the 2400 mismatch samples.
+
+### Code sweep
+
+| Corner | Cells at code 0 / 63 | Step | 22 mA at code | cmp flips at | vbias there | PMOS Vds - Vdsat there / at code 63 |
+|---|---|---|---|---|---|---|
+| tt | 18.18 / 26.90 mA | 0.628 to 0.631 % | 27.6 | 27.5 | 1.118 V | 1.143 / 1.045 V |
+| ss_hot | 17.29 / 25.71 mA | 0.603 to 0.614 % | 35.4 | 35.5 | 1.328 V | 0.772 / 0.640 V |
+| ss_cold | 17.79 / 26.53 mA | 0.625 to 0.641 % | 30.6 | 30.5 | 1.234 V | 0.911 / 0.798 V |
+| ff_cold | 18.88 / 27.76 mA | 0.639 to 0.645 % | 22.1 | 22.5 | 1.035 V | 1.368 / 1.290 V |
+
+Every corner is monotonic. At the code below the flip the cells carry 21.92 to 21.99 mA and the replica 21.92 to 21.98 mA. ss_hot sits 3.5 codes above mid-scale, and ff_cold 9.5 codes below it, outside the 32 plus or minus 8 of case R3.
+
+Largest terminal Vce of the bias chain's npn13G2 at the code below the flip, and over codes 0 to 63:
+
+| Corner | Bias diode | Replica common-emitter | Replica common-base | Worst over codes 0 to 63 |
+|---|---|---|---|---|
+| tt | 1.014 V | 1.095 V | 1.053 V | 1.069, 1.132, 1.075 V |
+| ss_hot | 1.215 V | 0.934 V | 1.049 V | 1.313, 1.005, 1.061 V |
+| ss_cold | 1.121 V | 0.920 V | 1.069 V | 1.194, 0.970, 1.092 V |
+| ff_cold | 0.942 V | 1.229 V | 1.078 V | 0.973, 1.252, 1.100 V |
+
+### V_CAS and settling
+
+| Corner | vcc_pa - vcas at the flip (codes 0 to 63) | No base current | 0.3 V at, pushed in | 0.5 V at, drawn | Error 60 / 100 ns after 31 to 32 | After 32 to 31 |
+|---|---|---|---|---|---|---|
+| tt | 0.414 V (0.405 to 0.427) | 0.375 V | 147 uA | 245 uA | +0.088 / +0.023 LSB | +0.086 / +0.022 LSB |
+| ss_hot | 0.466 V (0.435 to 0.493) | 0.355 V | 98 uA | 256 uA | +0.122 / +0.028 LSB | +0.121 / +0.027 LSB |
+| ss_cold | 0.417 V (0.402 to 0.436) | 0.356 V | 100 uA | 258 uA | +0.088 / +0.022 LSB | +0.087 / +0.022 LSB |
+| ff_cold | 0.410 V (0.407 to 0.416) | 0.395 V | 207 uA | 229 uA | +0.079 / +0.021 LSB | +0.077 / +0.021 LSB |
+
+The step itself is 0.61 to 0.63% of the replica current, and nref moves by less than 0.01 mV after it.
+
+### Power at tt
+
+After the trim search (code 27, cells 21.916 mA, replica 21.917 mA, 2.520 mA into vbias), from a transient:
+
+| Supply | Power | Of which |
+|---|---|---|
+| vcc | 64.42 mW | replica 54.79, bias diode feed 6.30, DAC sinks, comparator and the 100 uA reference 3.32 |
+| vcc_pa | 56.52 mW | cells 54.79, V_CAS divider 1.73 |
+| vddd | 47.5 uW | |
+| total | 120.98 mW | |
+
+### Comparator
+
+| Corner | Nominal flip | Gain to out1 | Gain to the level shift | Falling, to vddd/2 / rail | Rising, to vddd/2 / rail | Own current from vcc, cmp high / low |
+|---|---|---|---|---|---|---|
+| tt | +0.019 % | 1057 | 25100 | 20.5 / 20.5 ns | 22.8 / 22.9 ns | 714 / 714 uA |
+| ss_hot | +0.004 % | 1045 | 14800 | 22.0 / 22.1 ns | 25.6 / 25.7 ns | 710 / 708 uA |
+| ss_cold | +0.009 % | 1103 | 22800 | 20.7 / 20.8 ns | 25.3 / 25.4 ns | 709 / 707 uA |
+| ff_cold | +0.026 % | 1019 | 31000 | 19.4 / 19.4 ns | 21.9 / 22.0 ns | 719 / 720 uA |
+
+The flip is against the replica's 22 mA target. cmp goes from 10 to 90% of vddd within 0.0004% of the target, sits at 0.000 and 1.000 of vddd one LSB either side, and an up and a down sweep flip within 0.0003% of each other. It draws 19 to 20 uA from vddd with cmp high and 38 to 40 uA with cmp low.
+
+Decision error under mismatch (comparator bench, 300 samples a corner, every part mismatched, seeds 1 to 300). signoff prints range and sigma, and the means were read from the runs' post.log:
+
+| Corner | Error mean | Sigma | Range |
+|---|---|---|---|
+| tt | +0.126 % | 0.228 % | -0.47 to +0.77 % |
+| ss_hot | +0.110 % | 0.214 % | -0.47 to +0.71 % |
+| ss_cold | +0.115 % | 0.219 % | -0.46 to +0.74 % |
+| ff_cold | +0.135 % | 0.243 % | -0.50 to +0.81 % |
+
+The CI row comparator_decision takes the first 100 of these samples and gives 0.209 to 0.242%, against 0.5%.
+
+### Thin-oxide devices at power-up
+
+The powerup bench (a CI bench, `signoff sim signoff/beitaperdriver.toml powerup --schematic -j 2`) ramps every supply and iref over 100 ns, holds the reset code 32 and steps to 63 at 1 us, when the replica current has settled to within 0.002% over the last 100 ns. The largest voltage across any thin-oxide MOS over the whole run:
+
+| Corner | Any device | Where | vcc domain | Where |
+|---|---|---|---|---|
+| tt | 1.211 V | drain to source of the output inverter xni2, 308 ns | 1.020 V | gate to bulk of the clamp xcldn, 327 ns |
+| ss_hot | 1.094 V | drain to source of xni2, 401 ns | 1.050 V | gate to bulk of xcldn, 343 ns |
+| ss_cold | 1.175 V | gate to bulk of xcldn, 336 ns | 1.175 V | the same |
+| ff_cold | 1.325 V | gate to drain of the DAC switch xw5, at the code step | 0.930 V | gate to bulk of xcldn, 1087 ns |
+
+The vddd-domain devices reach vddd plus a few mV of switching overshoot, so at ff_cold (vddd 1.32 V) they stand 4.6 mV over 1.32 V. The row thin_oxide_voltage holds them to the VGS of at most 1.65 V in the SG13G2 Process Specification Rev. 1.2, sections 2.1 and 2.2.
+
+### Mismatch
+
+Cells-to-replica ratio at the reset code (mismatch bench, 300 samples a corner, every part mismatched, seeds 1 to 300). The mean and the worst samples were read from the runs' logs:
+
+| Corner | Ratio mean | Sigma, 300 samples | Sigma, samples 1 to 100 | Worst |
+|---|---|---|---|---|
+| tt | 99.94 % | 1.05 % | 0.96 % | -2.84 / +2.96 % |
+| ss_hot | 99.90 % | 1.01 % | 0.92 % | -2.79 / +2.80 % |
+| ss_cold | 99.92 % | 1.04 % | 0.95 % | -2.84 / +2.92 % |
+| ff_cold | 99.98 % | 1.03 % | 0.94 % | -2.72 / +2.92 % |
+
+The first 100 samples are those of the CI row replica_tracking, which meets its 1.1% at every corner. Over 300 samples the sigma is 1.01 to 1.05%, above the 0.95% that case L8 asks the design for.
+
+### Cell 1 alone
+
+| Corner | vbias | vcc - vcas | Divider at 2 / 10 / 18 GHz (0.1 GHz) | Unit transconductance at 2 / 10 / 18 GHz | Delay at 2 / 18 GHz | Largest Vce, common-emitter / common-base |
+|---|---|---|---|---|---|---|
+| tt | 1.119 V | 0.395 V | 0.945 / 0.943 / 0.939 (0.842) | 6.62 / 7.26 / 8.40 mS | -1.22 / 0.11 ps | 1.116 / 1.280 V |
+| ss_hot | 1.329 V | 0.411 V | 0.942 / 0.939 / 0.932 (0.767) | 5.78 / 6.54 / 7.75 mS | -0.65 / 1.17 ps | 0.991 / 1.269 V |
+| ss_cold | 1.235 V | 0.387 V | 0.947 / 0.944 / 0.938 (0.845) | 6.05 / 6.85 / 8.15 mS | -1.85 / 0.78 ps | 0.952 / 1.309 V |
+| ff_cold | 1.035 V | 0.403 V | 0.946 / 0.945 / 0.942 (0.860) | 7.54 / 8.06 / 9.06 mS | -1.04 / -0.63 ps | 1.239 / 1.292 V |
+
+Every unit runs at 1.222 mA. With the local vcas caps and the bias block's divider, vcas moves by 0.8 to 1.0% of the b1 swing at 18 GHz, and mid1_1 by 0.45 to 0.55 of it.
+
+### V_CAS rail inductance
+
+With 0.15 nH between the core's vcas pin and each of cells 2 to 4 (vcas_rail), the sweep shows a narrow band near the resonance of the rail with the 0.29 pF local caps:
+
+| Corner | K, lowest | abs(Delta), highest | K below 1 |
+|---|---|---|---|
+| tt | -1.40 at 23.69 GHz | 1.13 at 23.67 GHz | 23.61 to 26.62 GHz, 21 of 3991 points |
+| ss_hot | -0.99 at 22.58 GHz | 0.98 at 22.57 GHz | 22.52 to 25.38 GHz, 19 points |
+| ss_cold | -1.37 at 22.59 GHz | 1.46 at 22.58 GHz | 22.52 to 25.39 GHz, 19 points |
+| ff_cold | -1.47 at 24.96 GHz | 1.04 at 24.94 GHz | 24.88 to 28.04 GHz, 23 points |
+
+With a lossless rail the driver is not unconditionally stable at any corner, which is case L7. Without the inductance the same 10 MHz sweep gives K of at least 113 at tt, so the sparam bench's 0.1 GHz steps miss nothing there today. We tried four changes by hand in copies of the rail run at tt and ss_cold, with ideal resistors and nothing changed in circuits/:
+
+| Change in the copy | K, lowest, tt | K, lowest, ss_cold |
+|---|---|---|
+| 0.5 ohm in series with each rail | 5.67 | 5.98 |
+| 20 ohm in series with each rail | 56.7 | 55.0 |
+| 20 ohm in series with each local cap | 55.1 | 51.5 |
+| local caps of 28 um (1.2 pF) | 5.28, at 16.9 GHz | 4.66, at 16.1 GHz |
+
+Half an ohm of the rail's own resistance already lifts K above 1, so the lossless rail is the worst case. An rppd of about 20 ohm in each far cell's vcas feed costs less than 1 mV of base-current drop and keeps K above 50. S21 from 2 to 18 GHz is the same with each of them (11.87 dB lowest at tt, 11.50 dB at ss_cold).
+
+The same changes on the earlier core (70 ohm emitters, 16-unit replica) gave the same picture: K down to -2.80 at tt and abs(Delta) up to 25.5 at ss_cold with the lossless rail, and 57 to 61 with 20 ohm in series.
+
+## Earlier results
+
+These were taken through the former review script (benches/review/review.py, since removed), which wrote its own corner libraries and seeds (1000 + k at tt, 2000 + k at ss_hot, 3000 + k at ss_cold, 4000 + k at ff_cold for the ratio, 500 above those for the comparator). Every earlier figure predates the one mid node a unit and the local vcas caps, when the core had one mid node a cell and a single 1.4 pF vcas cap. Every figure up to the section on the comparator's response was also taken with the first emitter rppd of 40.8 ohm (l = 1.3 um) and the first comparator, and that section states its own conditions. The mismatch figures are those that led to the 70 ohm emitter rppd.
+
+### Code sweep
 
 Bias chain, cells and replica at DC, code 0 to 63 (code_sweep.sp).
 
@@ -35,7 +193,7 @@ Bias chain, cells and replica at DC, code 0 to 63 (code_sweep.sp).
 
 Every corner is monotonic. The crossings at tt and both ss corners lie within 32 plus or minus 8 (R3), and ff_cold sits 11 codes low. The DAC current must also cover the base currents of all 36 units on vbias (cells, replica and diode), not only the diode's own: 3% of the target at tt and 8% at ss_hot, which is most of the corner spread of the crossing.
 
-## Mismatch
+### Mismatch
 
 Cells-to-replica ratio, normalised by 18/16, 300 samples a corner with every part mismatched (mismatch_ratio.sp, at code 32).
 
@@ -60,7 +218,7 @@ We took 16 units with 2 um pieces. The wider pieces change the sigma little, but
 
 The area draw weighs more than the plan's D predicts. Within cell 1 (one base node) the current follows ln(area) with a slope of 0.54 at tt, 0.49 at ff_cold and 0.58 at ss_hot, so the device's own resistance is about 48 ohm at tt. Across cells, where the feed should add its drop, the slope is still 0.38 at tt instead of the 0.25 that RE plus Rf/beta would give. Beta rises with the drawn area (d ln beta / d ln area = 0.19 at tt), because the unit runs at about half the card's IKF and a larger area eases high injection, so a larger unit draws relatively less base current and the feed degenerates it less. The cells' own 18 units then give 10% x 0.38 / sqrt(18) = 0.9% at tt whatever the replica is, and the levers left are in the core (RE, current density, Nx).
 
-## Comparator
+### Comparator
 
 Decision point against an ideal replica current (comparator_check.sp nominal, comparator_offset.sp with mismatch, 300 samples).
 
@@ -73,12 +231,12 @@ Decision point against an ideal replica current (comparator_check.sp nominal, co
 
 cmp goes from 10% to 90% of vddd within 0.0005% of the target, and it sits at 0.000 and 1.000 of vddd one LSB either side. An up and a down sweep flip at the same current, so there is no hysteresis. The first version, with 80u/5u inputs, a 1u/4u reference mirror and a 4u by 19u reference rppd, had 0.40 to 0.52%.
 
-## Second review cases
+### Second review cases
 
 1. With the 10-piece feed strings the ratio sigma at ss_hot is 1.17% (16 replica units, 300 samples). The feeds are no longer the problem there: rppd alone gives 0.21%, and the HBT area draw gives the rest.
 2. At ss_hot with the 60 kohm unit feed, vbias is 1.268 V at the crossing and 1.379 V at code 63. The bias diode's Vce is then 1.214 V and 1.316 V against the card's vce_max of 1.6 V, and the DAC's output PMOS keeps 0.834 V and 0.705 V above its Vdsat. Both hold.
 
-## Device limits
+### Device limits
 
 Largest terminal Vce of every npn13G2 at the crossing code (code sweep). The comparator has no npn13G2.
 
@@ -89,15 +247,15 @@ Largest terminal Vce of every npn13G2 at the crossing code (code sweep). The com
 | ss_cold | 1.122 V | 0.982 V | 1.066 V | 1.196, 1.020, 1.089 V |
 | ff_cold | 0.941 V | 1.278 V | 1.077 V | 0.973, 1.294, 1.098 V |
 
-## V_CAS
+### V_CAS
 
 vcc_pa - vcas is 0.404 to 0.424 V (tt), 0.431 to 0.486 V (ss_hot), 0.400 to 0.432 V (ss_cold) and 0.407 to 0.415 V (ff_cold) over codes 0 to 63 with the real base currents. With the base current replaced by a bench source (cascode_load.sp), the drop stays within 0.3 to 0.5 V from 98 uA pushed in to 256 uA drawn at ss_hot, and from 207 uA pushed in to 229 uA drawn at ff_cold.
 
-## Settling
+### Settling
 
 A code step of 31 to 32 and back (settling.sp) leaves 0.08 to 0.12 LSB of error in the replica current 60 ns later and 0.02 to 0.03 LSB 100 ns later at tt, ss_hot and ff_cold, and nref does not move. Before the local reference diode was added, the bits switched against nref itself: its 17 pF and 0.47 mS gave a 4.4 MHz pole, the MSB kicked it by 60 mV, and the error 60 ns after the step was 1.5 to 1.7 LSB.
 
-## Power at tt
+### Power at tt
 
 After the trim search (code 27, cells 21.96 mA, replica 19.52 mA), from a transient:
 
@@ -111,7 +269,7 @@ After the trim search (code 27, cells 21.96 mA, replica 19.52 mA), from a transi
 
 The divider's 0.69 mA flows from vcc_pa, so a cell current taken from the vcc_pa supply reads 3% high. The benches must measure the cells at the choke or at c1 to c4.
 
-## Comparator response
+### Comparator response
 
 The figures in this section were taken with the 70 ohm emitter rppd and gear in the calibrate deck. The controller samples cmp 60 ns after it sets a trial code, so cmp must settle within about 55 ns, of which the DAC and replica take about 20 ns. The earlier comparator took 180 ns to more than 300 ns to come back from a large overdrive of the other sign at one LSB: out1 swung from rail to rail on a 10 uA stage, the load diodes had an 18 ns pole, and the level shift ran on 2 uA. In tt sample 8 of the calibrate bench (still with 40.8 ohm emitters) the code went from 32 to 16 at 520 ns, the sense node crossed the reference at 531.6 ns, and cmp fell only at 586.7 ns, after the 580 ns sample, so the MSB decision was wrong and the cells ended at 20.585 mA.
 
