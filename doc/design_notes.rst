@@ -47,7 +47,7 @@ Replica tracking limited by the HBT area draw
 ---------------------------------------------
 
 With 40.8 ohm emitter resistors and a 16-unit replica, the review's mismatch
-run (``benches/review/review.py mismatch``, 300 samples) gave a cells-to-replica
+run (the former review script's mismatch item, 300 samples) gave a cells-to-replica
 sigma of 1.34% at ff_cold and tt and 1.17% at ss_hot, against 1.1% in the
 budget. Splitting the draws showed the npn13G2 area term alone at 0.9 to 1.5%
 and the rppd terms at 0.1 to 0.2%. Each unit runs near half the card's IKF,
@@ -58,8 +58,9 @@ instead of 0.25. More replica units were not possible within the power limit,
 and a smaller feed made it worse. The emitter rppd went to 70 ohm (w 10 um,
 l 2.45 um) in every unit of the cells, the replica and the bias diode, and the
 emitter peaking cap to 117 fF to keep the same time constant. The mismatch
-bench of ``signoff sim`` (100 samples at each corner) then gave 0.98 to 1.05%.
-The cost is 1.8 dB of gain, S21 at ss_hot now being 11.5 dB at worst.
+bench then gave 0.98 to 1.05% over 100 samples. The row replica_tracking of
+``signoff run`` itself ran at tt alone (1.05%) until release 0.2 (review case
+L1). The cost was 1.8 dB of gain, S21 at ss_hot then being 11.5 dB at worst.
 
 Start-up stall at ff_cold
 -------------------------
@@ -155,3 +156,26 @@ with its area and its base current hardly moves. The extracted core draws new
 samples and read 1.10 to 1.14% over 100 samples, so the row is open
 (runs/attempts/replica_tracking-1 to -3). The remaining lever is the unit:
 twice as many units at half the current each would halve the area term.
+
+vcas rail resonance
+-------------------
+
+With a local 0.29 pF vcas cap beside each of cells 2 to 4 and 0.15 nH of rail
+between them and the core's vcas pin (the vcas_rail review bench, lossless
+rail, 10 MHz steps), the rail resonated with the caps near 23 to 28 GHz and K
+fell to -1.40 at tt and -0.99 to -1.47 at the other corners on the schematic
+core. Capacitance-only extraction cannot show it. A 20 ohm rppd now sits
+between each far cell's local cap and ground, and the same run gives K of 54
+to 60 at the four corners with S21 unchanged. On an earlier core the sparam
+bench's 0.1 GHz steps read K = 0.33 where 10 MHz steps found -2.8, so the review
+bench sweeps in 10 MHz steps.
+
+Stale layout in the extracted runs
+----------------------------------
+
+After the emitter rppd went from 70 to 85 ohm in the schematic, runs that took
+the core from an older build/layout/ndpa_core.gds mixed a 70 ohm core with an
+85 ohm replica and bias diode, and the cells-to-replica ratio read 105.4% at tt
+and 108% at ff_cold, because ``signoff sim`` simulated the extraction of the
+GDS that it found. ``make build`` now rebuilds the layout before every run that
+reads it (``make test``, ``make review``, ``make crossed``).

@@ -5,8 +5,11 @@ The plan was reviewed before any circuit existed, in two rounds (R1 to R11), by
 reviewers who had only the specification and the plan. A later reading of the
 plan raised two more cases (S1 and S2). Each row gives the failing case, its
 severity, the fix, and the run that covers it with its result. Results name the
-run that made them; review runs are make targets (``make review``) and their
-text results land in build/review/.
+run that made them. The results of R1 to S2 are those of release 0.1, taken on
+its circuits (40.8 or 70 ohm emitter rppd, 16 replica units) with the former
+review script. The review of release 0.1 and of the core layout (L1 to L8)
+gives the present circuits' figures. Review runs are make targets (``make
+review``) through ``signoff sim``, and their text results land in build/review/.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +30,8 @@ text results land in build/review/.
      - ``make review`` mismatch, 300 samples, with the first 40.8 ohm
        emitter rppd: 1.34% at ff_cold and tt, 1.17% at ss_hot, which missed
        the budget and led to 70 ohm (design notes). Project row
-       replica_tracking of ``signoff run`` (100 samples at every corner) with
-       70 ohm: at most 1.05%. calibrate.cell_current_ma: 21.67 to 22.39 mA over
+       replica_tracking of ``signoff run`` with 70 ohm: 1.05%, 100 samples at
+       tt alone (see L1). calibrate.cell_current_ma: 21.67 to 22.39 mA over
        40 samples at four corners.
    * - R2
      - A plain series cap into an undegenerated base puts a high-pass near 1
@@ -38,7 +41,7 @@ text results land in build/review/.
        transconductance. The series cap is 97 fF a unit and the feed 60 kohm a
        unit, so the divider is 0.93 to 0.94 from 2 to 18 GHz and its corner
        stays near 0.1 GHz.
-     - ``benches/review/one_cell.py``, cell 1 at four corners with the
+     - The release 0.1 one-cell run, cell 1 at four corners with the
        70 ohm emitter rppd and its peaking cap: divider 0.929 to 0.944 from 2
        to 18 GHz, delay change 0.3 to 2.3 ps from 2 to 18 GHz.
        sparam.gd_variation_ps of ``signoff run``: 5.5 ps (ff_cold) to 13.8 ps
@@ -109,7 +112,7 @@ text results land in build/review/.
      - The emitter rppd was sized from the card (40.8 ohm, later 70 ohm for
        matching). The hand calculation takes every cell's small-signal
        parameters from the operating point.
-     - ``benches/review/one_cell.py`` with 40.8 ohm: 9.39 mS a unit at tt and
+     - The release 0.1 one-cell run with 40.8 ohm: 9.39 mS a unit at tt and
        8.12 mS at ss_hot. With 70 ohm and the peaking cap: 7.32 to 9.15 mS at
        tt and 6.38 to 8.37 mS at ss_hot from 2 to 18 GHz, still 11.48 dB of
        S21 at ss_hot.
@@ -119,7 +122,7 @@ text results land in build/review/.
      - serious
      - One ten-piece rppd string of 60 kohm / N for each cell, and likewise for
        the replica and the bias diode.
-     - ``benches/review/one_cell.py``: divider 0.93 with the feed in place at
+     - The release 0.1 one-cell run: divider 0.93 with the feed in place at
        every corner. sparam.s11_max_db of ``signoff run``: -15.9 dB at worst
        (ss_hot).
    * - R11
@@ -138,7 +141,8 @@ text results land in build/review/.
        average. The replica is sized at ss_hot as well as ff_cold.
      - ``make review`` mismatch at ss_hot, 300 samples, 40.8 ohm: 1.17%, with
        the rppd draws alone at 0.21%, so the feeds no longer set it. Project
-       row replica_tracking at ss_hot with 70 ohm: under 1.05%.
+       row replica_tracking ran at tt alone in release 0.1 (L1), so it gave no
+       ss_hot figure. The present figures are under L1 and L8.
    * - S2
      - At ss_hot the feed drop lifts vbias, and with it the bias diode's
        collector, toward the 1.6 V vce_max, and squeezes the DAC's PMOS mirror.
@@ -147,6 +151,159 @@ text results land in build/review/.
        ss_hot.
      - ``make review`` code sweep at ss_hot (40.8 ohm): vbias 1.268 V at the
        crossing and 1.379 V at code 63, bias diode Vce 1.214 and 1.316 V, DAC
-       output PMOS 0.834 and 0.705 V above Vdsat. Not rerun with 70 ohm, which
-       lifts vbias by about 40 mV (one-cell run). Row vce_operating_point:
-       1.16 V at worst.
+       output PMOS 0.834 and 0.705 V above Vdsat. The code_sweep bench of
+       ``make review`` with 85 ohm (schematic core): vbias 1.328 V at the flip,
+       bias diode Vce 1.215 V (1.313 V over codes 0 to 63), DAC output PMOS
+       0.772 and 0.640 V above Vdsat.
+
+Review of release 0.1 and of the core layout
+--------------------------------------------
+
+L1 to L8 come from a reading of release 0.1 and of the plan's core layout
+section. The CI results below are from ``make test`` on the commit that drew
+the core: ``signoff run signoff/beitaperdriver.toml`` at tt, ss_hot, ss_cold
+and ff_cold, with ndpa_core taken from its extraction and every other block
+from its schematic, and ``signoff run signoff/ndpa_core.toml`` (SIGNOFF PASS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - L1
+     - The row replica_tracking ran its 100 samples at tt alone, while the
+       README, the design notes and S1 said every corner.
+     - serious
+     - The row names the four corners, and the sentences say what the runs
+       showed.
+     - replica_tracking of ``signoff run``, 100 samples a corner: 1.135% (tt),
+       1.075% (ss_hot), 1.120% (ss_cold), 1.120% (ff_cold), missed at three
+       corners against 1.1% and pending (see L8).
+   * - L2
+     - The review decks ran through a script of the project's own, with its
+       own copy of the corners, .lib and seed lines.
+     - serious
+     - Every review deck is a bench of signoff/beitaperdriver.toml that no row
+       names, run by ``make review`` through ``signoff sim``. The script is
+       gone. ``signoff run`` leaves such benches out.
+     - ``make review REVIEW_FLAGS=--schematic`` (40 minutes on two cores),
+       results in doc/review_runs.md.
+   * - L3
+     - The comparator's mismatch was measured outside signoff, and its
+       thin-oxide devices on the 2.5 V rail were not looked at from power-up.
+     - serious
+     - benches/comparator.sp with the row comparator_decision (sigma of the
+       decision error, 100 samples, four corners, at most 0.5% from the
+       plan's budget), and benches/powerup.sp with the row
+       thin_oxide_voltage (largest voltage across any sg13_lv device from
+       power-up through a code step, at most 1.65 V, the VGS rating of the
+       SG13G2 Process Specification, sections 2.1 and 2.2).
+     - comparator_decision: 0.209 to 0.242%. thin_oxide_voltage: 1.094 V
+       (ss_hot) to 1.325 V (ff_cold, gate to drain of a DAC switch on
+       vddd). On vcc the largest is 1.175 V (gate to bulk of the clamp xcldn
+       at ss_cold, 336 ns after the ramp starts).
+   * - L4
+     - The common-base devices of cells 1 to 3 shared their three nets, so
+       the extracted netlist would drop the sparam bench's probes.
+     - serious
+     - One mid node a unit (mid1_1 and so on). The layout script also labels
+       every mid, emitter and base net, because identical units otherwise
+       lost their names in the match.
+     - Every sparam row on the extracted core at four corners: S21 at least
+       10.53 dB (ss_hot), S11 at most -14.5 dB, hand calculation 0.64 dB at tt.
+   * - L5
+     - A 112 um collector rail would put about 16 fF more on c1 than its tap
+       can give back.
+     - moderate
+     - Cell 1 is two rows of six facing c1, each row with a 60 um rail on
+       TopMetal2. c1 still carries 30.1 fF of wiring, and the cell with its
+       wiring loads c1 with 60 fF at 10 GHz against the pi end's 40 fF, so c1
+       has no cap of its own (design notes, line taps after extraction).
+     - sparam.s22_max_db: -9.62 dB at tt, -8.55 dB at worst (ss_hot).
+   * - L6
+     - A 2 um Metal1 ground rail under cell 1 would drop about 8 mV, which
+       calibration cannot remove.
+     - serious
+     - Ground strapped on Metal1 to Metal4 under every row, fed by a gnd pin
+       at each cell's centre (one a row in cell 1), with ptap1 ties along it.
+     - ``make layout`` prints the worst drop: 0.654 mV under xre1_12, from a
+       1 um resistor grid of the drawn strap on Metal1 to Metal4 with the
+       process specification's largest sheet resistances (135 mohm/sq on
+       Metal1, 103 mohm/sq on Metal2 to Metal4) and 20 ohm a via, 1.22 mA
+       into every unit's resistor foot and the Metal4 under every gnd pin
+       held at 0 V. Metal5 is left out, which can only raise the figure.
+   * - L7
+     - One vcas cap for all common-base bases leaves rail inductance to the
+       far units and a negative input resistance near 40 GHz.
+     - moderate
+     - A local vcas cap beside each cell. The vcas_rail review bench then
+       found the 0.15 nH rail resonating with the far cells' 0.29 pF caps, K
+       down to -1.47, so a 20 ohm rppd now sits under each far cap.
+     - vcas_rail (schematic core, 10 MHz steps) with the damping: K 57.9
+       (tt), 53.9 (ss_hot), 54.8 (ss_cold), 59.9 (ff_cold). rollett_k of
+       ``signoff run`` on the extracted core: 51.9 at worst.
+   * - L8
+     - 100 samples know a sigma to about 0.075%, and the extracted core draws
+       new samples, so a ratio near 1.05% misses 1.1% at some corner.
+     - serious
+     - Designed toward 0.95%: the emitter rppd went to 85 ohm and the
+       replica to 18 units (three recorded attempts,
+       runs/attempts/replica_tracking-1 to -3). The target was not reached.
+     - 300 samples at tt on the schematic: 1.050% (1.028% at ff_cold). The
+       extracted core's draws missed 1.1% at three corners (L1). The row
+       stays pending. The remaining lever is the unit itself.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at four crossings of the
+specification's ranges that the locked corners leave out. The corners are in
+benches/crossed.toml, which includes signoff/beitaperdriver.toml, and ``make
+crossed`` runs them with ``signoff sim`` and two mismatch samples. The core is
+taken from its extraction. The sparam runs had the damping resistors of L7 in
+the core, and the compression and bias runs were made just before they were
+drawn (they carry no DC current).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature, passives
+     - S21 min, S11, S22, K
+     - OP1dB
+     - Calibrated cells, cycles, power
+     - Comparator error, thin oxide
+   * - ss_cold_high
+     - ss, 2.625 V, 0 C, wcs
+     - 10.97 dB, -15.5 dB, -8.64 dB, 52.9
+     - 8.06 dBm
+     - 22.01 to 22.23 mA, 27, 127.6 to 128.1 mW
+     - 0.16 to 0.29%, 1.166 V
+   * - ff_hot_low
+     - ff, 2.375 V, 85 C, bcs
+     - 11.57 dB, -22.3 dB, -10.82 dB, 64.3
+     - 7.84 dBm
+     - 21.99 to 22.01 mA, 27, 114.7 to 115.2 mW
+     - 0.22 to 0.29%, 1.325 V
+   * - ss_hot_bcs
+     - ss, 2.375 V, 85 C, bcs passives, wcs HBT
+     - 10.40 dB, -19.7 dB, -10.83 dB, 61.4
+     - 6.94 dBm
+     - 22.10 to 22.23 mA, 27, 116.4 to 116.5 mW
+     - 0.22 to 0.27%, 1.097 V
+   * - ff_cold_wcs
+     - ff, 2.625 V, 0 C, wcs passives, bcs HBT
+     - 12.19 dB, -16.9 dB, -8.63 dB, 52.1
+     - 8.91 dBm
+     - 22.02 to 22.07 mA, 27, 126.9 to 127.2 mW
+     - 0.15 to 0.30%, 1.325 V
+
+No block stopped working and no binding row was missed at the crossings. The
+lowest OP1dB is 6.94 dBm at ss_hot_bcs and the lowest S21 10.40 dB there. The
+power at 2.625 V reaches 128.1 mW, which the specification does not limit (it
+states power at typical, where it is 120.98 mW). The gain flatness stretch
+row reads up to 1.97 dB (ff_cold_wcs).

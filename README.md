@@ -1,6 +1,6 @@
 # beitaperdriver
 
-beitaperdriver is a 2 to 18 GHz non-uniform distributed modulator driver on IHP SG13G2, the last analog stage before an off-chip optical modulator. Four npn13G2 cascode cells of 12, 3, 2 and 1 unit transistors sit between a 50 ohm base line and a collector line whose impedance tapers from 100 ohm at the dump to 50 ohm at the output, so every cell sees its optimum load and the same swing. Every common-emitter device is a unit of one npn13G2 with its own rppd emitter resistor, and each cell takes its base bias through a ten-piece rppd feed and its signal through a series cap_cmim. A replica cell of 16 units, a 6-bit current DAC and a continuous-time comparator set the cells to 22 mA at power-up under a successive-approximation controller in SystemVerilog.
+beitaperdriver is a 2 to 18 GHz non-uniform distributed modulator driver on IHP SG13G2, the last analog stage before an off-chip optical modulator. Four npn13G2 cascode cells of 12, 3, 2 and 1 unit transistors sit between a 50 ohm base line and a collector line whose impedance tapers from 100 ohm at the dump to 50 ohm at the output, so every cell sees its optimum load and the same swing. Every common-emitter device is a unit of one npn13G2 with its own 85 ohm rppd emitter resistor, and each cell takes its base bias through a ten-piece rppd feed and its signal through a series cap_cmim. A replica cell of 18 units, a 6-bit current DAC and a continuous-time comparator set the cells to 22 mA at power-up under a successive-approximation controller in SystemVerilog.
 
 ```
             vcc_pa -- choke, 100 nH (off core)
@@ -12,49 +12,64 @@ beitaperdriver is a 2 to 18 GHz non-uniform distributed modulator driver on IHP 
  100 ohm dump - collector line C1..C4 (100, 66.7, 54.5, 50 ohm) - DC block - rf_out
  (AC coupled)                                          50 ohm + 80 fF pad
  iref - reference mirror - DAC (code[5:0]) - bias diode (2 units) - vbias
-        vbias - one feed string per cell - cells and replica (16 units)
+        vbias - one feed string per cell - cells and replica (18 units)
         replica current - comparator - cmp
  clk, rst_n, cmp - bias_cal (SystemVerilog) - code[5:0], done
 ```
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads; no layout exists yet, so none is from an extracted core. The tt column and the worst corner are from `signoff run signoff/beitaperdriver.toml` as `make test` runs it (four corners: tt, ss_hot, ss_cold, ff_cold), on a clean clone through `bash .ci/run`; `make typical` repeats the tt column alone.
+The core (ndpa_core: the 18 cascode units with their emitter rppd and peaking caps, the series caps, the feed strings and the local vcas caps) is drawn and every figure below that involves it is simulated on its extracted netlist (capacitance only). The lines, the choke, the bias, the DAC, the replica and the comparator stay schematic, as the plan has it. The figures are from `signoff run signoff/beitaperdriver.toml` as `make test` runs it on commit fe8a0c0, at the four locked corners (tt, ss_hot, ss_cold and ff_cold), and they are read from that run's build/signoff/beitaperdriver/spec/table.md and values.csv. That table reads "met on the schematic" for every row, because signoff marks a row schematic when any block of its bench has no layout; the run's netlist of ndpa_core is the extracted one (signoff/pending, extracted_status). `make typical` repeats the tt column alone.
 
 | Figure | Limit | tt | Worst corner |
 |---|---|---|---|
-| S21, lowest 2 to 18 GHz | at least 9 dB | 12.71 dB | 11.48 dB (ss_hot) |
-| S11, highest 2 to 18 GHz | at most -7 dB | -21.9 dB | -15.9 dB (ss_hot) |
-| S22, highest 2 to 18 GHz | at most -7 dB | -9.57 dB | -8.51 dB (ss_hot) |
-| Group-delay variation 2 to 18 GHz | at most 20 ps | 7.9 ps | 13.8 ps (ss_hot) |
-| Rollett K, lowest 0.1 to 40 GHz | above 1 | 124 | 99 (ss_hot) |
-| abs(Delta), highest 0.1 to 40 GHz | below 1 | 0.27 | 0.32 (ss_hot) |
-| S21 against the hand calculation | within 1 dB | 0.46 dB | tt only |
-| Output P1dB at 10 GHz | at least 6 dBm | 8.01 dBm | 7.29 dBm (ss_hot) |
-| Cell current after calibration, 10 mismatch samples a corner | 20.9 to 23.1 mA | 21.67 to 22.35 mA | 21.67 to 22.39 mA over all 40 samples |
-| Cell current at the reset code (spread, no limit) | printed | 21.74 to 23.29 mA | 20.82 (ss_hot) to 24.14 mA (ff_cold) |
+| S21, lowest 2 to 18 GHz | at least 9 dB | 11.53 dB | 10.53 dB (ss_hot) |
+| S11, highest 2 to 18 GHz | at most -7 dB | -19.4 dB | -14.5 dB (ss_hot) |
+| S22, highest 2 to 18 GHz | at most -7 dB | -9.62 dB | -8.55 dB (ss_hot) |
+| Group-delay variation 2 to 18 GHz | at most 20 ps | 8.8 ps | 14.3 ps (ss_hot) |
+| Rollett K, lowest 0.1 to 40 GHz | above 1 | 58.3 | 51.9 (ss_hot) |
+| abs(Delta), highest 0.1 to 40 GHz | below 1 | 0.29 | 0.33 (ss_cold) |
+| S21 against the hand calculation | within 1 dB | 0.64 dB | tt only |
+| Output P1dB at 10 GHz | at least 6 dBm | 8.07 dBm | 7.45 dBm (ss_hot) |
+| Cell current after calibration, 10 mismatch samples a corner | 20.9 to 23.1 mA | 21.49 to 22.68 mA | 21.39 to 22.68 mA over all 40 samples |
+| Cell current at the reset code (spread, no limit) | printed | 21.75 to 23.29 mA | 20.77 (ss_hot) to 24.14 mA (ff_cold) |
 | Calibration cycles of 50 MHz | at most 40 | 27 | 27 |
-| Power, RF off | at most 125 mW | 115.1 mW | tt only |
-| Gain flatness (stretch) | within 1 dB | 0.76 dB | 1.42 dB (ss_cold) |
-| Output P1dB (stretch) | at least 8 dBm | 8.01 dBm | 7.29 dBm (ss_hot) |
+| Power, RF off | at most 125 mW | 120.98 mW | tt only |
+| Gain flatness (stretch) | within 1 dB | 1.07 dB | 1.63 dB (ss_cold) |
+| Output P1dB (stretch) | at least 8 dBm | 8.07 dBm | 7.45 dBm (ss_hot) |
 
-The project's own rows hold the device limits and the replica's tracking at every corner:
+The project's own rows, from the same run at the four corners:
 
 | Figure | Limit | Result |
 |---|---|---|
-| Largest intrinsic Vce of every npn13G2 at the operating point | at most 1.6 V | 1.16 V (ff_cold) |
-| Largest terminal Vce of the RF devices up to 6 dBm out | at most 2.0 V | 1.91 V (ff_cold) |
-| Sigma of the cells-to-replica ratio, 100 mismatch samples a corner | at most 1.1% | 1.05% at worst (tt) |
+| Largest intrinsic Vce of every npn13G2 at the operating point | at most 1.6 V | 1.161 V (ff_cold) |
+| Largest terminal Vce of the RF devices up to 6 dBm out | at most 2.0 V | 1.926 V (ff_cold) |
+| Largest voltage across a thin-oxide MOS from power-up through a code step | at most 1.65 V | 1.325 V (ff_cold) |
+| Sigma of the comparator's decision error, 100 mismatch samples a corner | at most 0.5% | 0.242% (ff_cold) |
+| Sigma of the cells-to-replica ratio, 100 mismatch samples a corner | at most 1.1% | 1.135% (tt), missed at three corners, pending |
 
-The parts of the specification that are not built yet stand with their reasons in signoff/pending, which CI prints.
+The replica's tracking misses its row on the extracted core's draws (1.075 to 1.135%). Three recorded attempts (runs/attempts/replica_tracking-1 to -3) show it out of reach with units of one npn13G2 at 1.22 mA: the cells' own 18 units give 0.74% and the replica's as much, and neither RE nor more replica units fit the gain and power limits. The calibrated cell current, which the specification limits, stays within 21.39 to 22.68 mA. The parts of the specification that are not built yet, and this row, stand with their reasons in signoff/pending, which CI prints.
 
 ![S-parameters and group delay at the four corners](doc/sparam.png)
 
-S-parameters (S21 solid, S11 dotted, S22 dashed) and group delay of the sparam bench at the four corners, from the same `signoff run`, drawn by `python3 doc/plots.py build/signoff/beitaperdriver doc/sparam.png`. The grey band is 2 to 18 GHz and the black lines are the 9 dB and -7 dB limits.
+S-parameters (S21 solid, S11 dotted, S22 dashed) and group delay of the sparam bench at the four corners on the extracted core, from the same run, drawn by `python3 doc/plots.py build/signoff/beitaperdriver doc/sparam.png`. The grey band is 2 to 18 GHz and the black lines are the 9 dB and -7 dB limits.
+
+## Layout
+
+![The drawn core](doc/ndpa_core.png)
+
+ndpa_core is 253.1 by 106.1 um, drawn by layout/ndpa_core.py from the kit's npn13G2 cell and the SG13_dev PCells (cmim, rppd, ptap1), with every size read from circuits/ndpa_core.spice. The cells sit in line order, cell 1 folded into two rows of six facing c1, base pins on the bottom edge and collector pins on the top edge. Ground is strapped on Metal1 to Metal4 and fed at each cell's centre, and the worst unit's static ground drop is 0.654 mV (computed by the script from the drawn strap). `signoff run signoff/ndpa_core.toml` ends SIGNOFF PASS: DRC finds nothing, LVS matches, and the core's own row (cell 1's transconductance at 18 GHz, at least 80 mS) reads 92.1 mS at worst (ss_hot) on the extracted core. The plot is drawn by `python3 doc/layout_plot.py` after `make layout`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the chip machines. It runs every bench of signoff/beitaperdriver.toml at the four corners of signoff/beitaperdriver.limits.toml (the specification's corners and rows, kept unchanged), with fixed-seed mismatch where a row asks for it, and plants the faults under tests/faults. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs `signoff`, the sign-off command installed on the chip machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. There are two configurations, and `make test` runs both:
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/ndpa_core.toml | analog | DRC, LVS and extraction of the drawn core, its own row at the four corners, the layout fault |
+| signoff/beitaperdriver.toml | models | every locked row and the project's rows on the whole driver, with ndpa_core from its extraction, fixed-seed mismatch where a row asks for it, and the circuit fault |
+
+Each includes its locked limits file (the specification's corners and rows, kept unchanged). The faults are patches under tests/faults: cell 1's series cap drawn a decade small (caught by hand_calculation, with the layout rebuilt from the patched schematic) and a missing via in cell 1's base riser (caught by LVS).
 
 ## Use
 
@@ -63,21 +78,31 @@ On a fresh machine of the chip kind, from the project's root:
 ```
 python3 -m pip install -r requirements.txt   # numpy, scikit-rf, pytest, matplotlib
 make typical          # the main job: the typical benches (S-parameters, compression, calibration) and their tables
-make test             # the tests: pytest, then signoff run signoff/beitaperdriver.toml
+make test             # the tests: pytest, then signoff run on every configuration in signoff/
 ```
 
-`bash .ci/run` does the same from nothing: it installs the apt and pip packages, builds the controller's cosimulation image, runs `make test` and prints signoff/pending. ngspice, Icarus Verilog and signoff come with the chip machine's image and are checked, not installed.
+`bash .ci/run` does the same from nothing: it installs the apt and pip packages, builds the controller's cosimulation image and the layout, runs `make test` and prints signoff/pending. ngspice, Icarus Verilog, KLayout (with its Python module in /opt/eda/bin/python3, PYTHON_EXE), Magic, Netgen and signoff come with the chip machine's image and are checked, not installed.
 
-`make test` is the test command. `make review` runs the design-review decks (code sweep, V_CAS load, power, comparator offset and speed, mismatch, one cell from 0.1 to 20 GHz) and writes their text results under build/review/. The power-up reset must be held for 1 us after the supplies are up, because the bias chain is still drifting by several percent 100 ns after them.
+`make test` is the test command. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws build/layout/ndpa_core.gds (`make build` runs it) and prints the ground drop |
+| `make review` | the design-review benches through `signoff sim` (code sweep, V_CAS load, power, settling, comparator, one cell, line taps, vcas rail, 300-sample mismatch), results in build/review/ (doc/review_runs.md) |
+| `make crossed` | each block's shortest bench at the crossed corners of benches/crossed.toml (doc/design_review.rst) |
+
+The power-up reset must be held for 1 us after the supplies are up, because the bias chain is still drifting by several percent 100 ns after them.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level beitaperdriver.spice that wires them |
+| layout/ | ndpa_core.py, the KLayout script that draws the core |
 | rtl/ | bias_cal.sv, its d_cosim wrapper and the make fragment that builds it for Icarus |
-| benches/ | the sign-off decks (sparam, compression, calibrate), their Python posts, and review/ for the design-review runs |
+| benches/ | the sign-off decks (sparam, compression, calibrate, mismatch, comparator, powerup, core), their Python posts, the crossed corners, and review/ for the design-review benches |
 | measure/ | S-parameters, group delay, Rollett K, compression and device tables, with tests in tests/ |
 | model/ | ndpa.py, the hand calculation of the tapered lines and cells |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| signoff/ | the configurations, the locked limits and the pending list |
+| runs/attempts/ | the recorded attempts on rows that stay unmet |
+| doc/ | design review, design notes, review runs, plots and their scripts |
