@@ -56,36 +56,53 @@ op
 echo "trim_code = $&code"
 
 * DEVICE VOLTAGES UNDER DRIVE
-save v(rf_out) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.xcore.mid1_1) v(xdut.xcore.emit1_1) v(xdut.xcore.mid1_2) v(xdut.xcore.emit1_2) v(xdut.xcore.mid1_3)
-save v(xdut.xcore.emit1_3) v(xdut.xcore.mid1_4) v(xdut.xcore.emit1_4) v(xdut.xcore.mid1_5) v(xdut.xcore.emit1_5) v(xdut.xcore.mid1_6) v(xdut.xcore.emit1_6) v(xdut.xcore.mid1_7) v(xdut.xcore.emit1_7) v(xdut.xcore.mid1_8)
-save v(xdut.xcore.emit1_8) v(xdut.xcore.mid1_9) v(xdut.xcore.emit1_9) v(xdut.xcore.mid1_10) v(xdut.xcore.emit1_10) v(xdut.xcore.mid1_11) v(xdut.xcore.emit1_11) v(xdut.xcore.mid1_12) v(xdut.xcore.emit1_12) v(xdut.xcore.mid2_1)
-save v(xdut.xcore.emit2_1) v(xdut.xcore.mid2_2) v(xdut.xcore.emit2_2) v(xdut.xcore.mid2_3) v(xdut.xcore.emit2_3) v(xdut.xcore.mid3_1) v(xdut.xcore.emit3_1) v(xdut.xcore.mid3_2) v(xdut.xcore.emit3_2) v(xdut.xcore.mid4_1)
-save v(xdut.xcore.emit4_1)
+save v(rf_out) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.xcore.mid1_1) v(xdut.xcore.emit1_1) v(xdut.xcore.emit1_2) v(xdut.xcore.mid1_2) v(xdut.xcore.emit1_3)
+save v(xdut.xcore.emit1_4) v(xdut.xcore.mid1_3) v(xdut.xcore.emit1_5) v(xdut.xcore.emit1_6) v(xdut.xcore.mid1_4) v(xdut.xcore.emit1_7) v(xdut.xcore.emit1_8) v(xdut.xcore.mid1_5) v(xdut.xcore.emit1_9) v(xdut.xcore.emit1_10)
+save v(xdut.xcore.mid1_6) v(xdut.xcore.emit1_11) v(xdut.xcore.emit1_12) v(xdut.xcore.mid1_7) v(xdut.xcore.emit1_13) v(xdut.xcore.emit1_14) v(xdut.xcore.mid1_8) v(xdut.xcore.emit1_15) v(xdut.xcore.emit1_16) v(xdut.xcore.mid1_9)
+save v(xdut.xcore.emit1_17) v(xdut.xcore.emit1_18) v(xdut.xcore.mid1_10) v(xdut.xcore.emit1_19) v(xdut.xcore.emit1_20) v(xdut.xcore.mid1_11) v(xdut.xcore.emit1_21) v(xdut.xcore.emit1_22) v(xdut.xcore.mid1_12) v(xdut.xcore.emit1_23)
+save v(xdut.xcore.emit1_24) v(xdut.xcore.mid2_1) v(xdut.xcore.emit2_1) v(xdut.xcore.emit2_2) v(xdut.xcore.mid2_2) v(xdut.xcore.emit2_3) v(xdut.xcore.emit2_4) v(xdut.xcore.mid2_3) v(xdut.xcore.emit2_5) v(xdut.xcore.emit2_6)
+save v(xdut.xcore.mid3_1) v(xdut.xcore.emit3_1) v(xdut.xcore.emit3_2) v(xdut.xcore.mid3_2) v(xdut.xcore.emit3_3) v(xdut.xcore.emit3_4) v(xdut.xcore.mid4_1) v(xdut.xcore.emit4_1) v(xdut.xcore.emit4_2)
 tran 2p 128n 0 2p
-* Elementwise maximum as (a + b + |a - b|) / 2 over both devices of every unit
+* Elementwise maximum as (a + b + |a - b|) / 2 over the three devices of every pair
 let vce = v(xdut.c1) - v(xdut.xcore.mid1_1)
-foreach unit 1 2 3 4 5 6 7 8 9 10 11 12
-  let vdev = v(xdut.c1) - v(xdut.xcore.mid1_$unit)
+foreach pair 1 2 3 4 5 6 7 8 9 10 11 12
+  let vdev = v(xdut.c1) - v(xdut.xcore.mid1_$pair)
   let vce = (vce + vdev + abs(vce - vdev)) / 2
-  let vdev = v(xdut.xcore.mid1_$unit) - v(xdut.xcore.emit1_$unit)
+  let first = 2 * $pair - 1
+  let second = 2 * $pair
+  let vdev = v(xdut.xcore.mid1_$pair) - v(xdut.xcore.emit1_$&first)
   let vce = (vce + vdev + abs(vce - vdev)) / 2
-end
-foreach unit 1 2 3
-  let vdev = v(xdut.c2) - v(xdut.xcore.mid2_$unit)
-  let vce = (vce + vdev + abs(vce - vdev)) / 2
-  let vdev = v(xdut.xcore.mid2_$unit) - v(xdut.xcore.emit2_$unit)
+  let vdev = v(xdut.xcore.mid1_$pair) - v(xdut.xcore.emit1_$&second)
   let vce = (vce + vdev + abs(vce - vdev)) / 2
 end
-foreach unit 1 2
-  let vdev = v(xdut.c3) - v(xdut.xcore.mid3_$unit)
+foreach pair 1 2 3
+  let vdev = v(xdut.c2) - v(xdut.xcore.mid2_$pair)
   let vce = (vce + vdev + abs(vce - vdev)) / 2
-  let vdev = v(xdut.xcore.mid3_$unit) - v(xdut.xcore.emit3_$unit)
+  let first = 2 * $pair - 1
+  let second = 2 * $pair
+  let vdev = v(xdut.xcore.mid2_$pair) - v(xdut.xcore.emit2_$&first)
+  let vce = (vce + vdev + abs(vce - vdev)) / 2
+  let vdev = v(xdut.xcore.mid2_$pair) - v(xdut.xcore.emit2_$&second)
   let vce = (vce + vdev + abs(vce - vdev)) / 2
 end
-foreach unit 1
-  let vdev = v(xdut.c4) - v(xdut.xcore.mid4_$unit)
+foreach pair 1 2
+  let vdev = v(xdut.c3) - v(xdut.xcore.mid3_$pair)
   let vce = (vce + vdev + abs(vce - vdev)) / 2
-  let vdev = v(xdut.xcore.mid4_$unit) - v(xdut.xcore.emit4_$unit)
+  let first = 2 * $pair - 1
+  let second = 2 * $pair
+  let vdev = v(xdut.xcore.mid3_$pair) - v(xdut.xcore.emit3_$&first)
+  let vce = (vce + vdev + abs(vce - vdev)) / 2
+  let vdev = v(xdut.xcore.mid3_$pair) - v(xdut.xcore.emit3_$&second)
+  let vce = (vce + vdev + abs(vce - vdev)) / 2
+end
+foreach pair 1
+  let vdev = v(xdut.c4) - v(xdut.xcore.mid4_$pair)
+  let vce = (vce + vdev + abs(vce - vdev)) / 2
+  let first = 2 * $pair - 1
+  let second = 2 * $pair
+  let vdev = v(xdut.xcore.mid4_$pair) - v(xdut.xcore.emit4_$&first)
+  let vce = (vce + vdev + abs(vce - vdev)) / 2
+  let vdev = v(xdut.xcore.mid4_$pair) - v(xdut.xcore.emit4_$&second)
   let vce = (vce + vdev + abs(vce - vdev)) / 2
 end
 set wr_singlescale

@@ -12,7 +12,7 @@ xl4 c4 feed inductor_q15 l=398p   ; 50 ohm, the pad makes up its far half
 
 * TAP CAPACITANCE
 * Each tap makes up its sections' share with the extracted core's loading at
-* 10 GHz (taps bench). Cell 1 and its wiring put 60 fF on c1, 20 fF over the
+* 10 GHz (taps bench). Cell 1 and its wiring put 61 fF on c1, 21 fF over the
 * pi end, so c1 has no cap of its own. A half inductor into the dump would take
 * the whole 80 fF, but its rising impedance tilted S21 up by 1.5 dB.
 xc2 c2 gnd cap_cmim w=7.42u l=7.42u   ; 99.5 fF less cell 2's 16 fF

@@ -1,7 +1,7 @@
 .subckt replica vbias vcas rep gnd
 
 * BASE FEED
-xfeed_1 vbias feed_1 gnd rppd w=2u l=2.305u   ; 60 kohm / 18 in ten pieces, 2 um wide for the width draw
+xfeed_1 vbias feed_1 gnd rppd w=2u l=2.305u   ; 60 kohm / 18 pairs in ten pieces, 2 um wide for the width draw
 xfeed_2 feed_1 feed_2 gnd rppd w=2u l=2.305u
 xfeed_3 feed_2 feed_3 gnd rppd w=2u l=2.305u
 xfeed_4 feed_3 feed_4 gnd rppd w=2u l=2.305u
@@ -13,42 +13,78 @@ xfeed_9 feed_8 feed_9 gnd rppd w=2u l=2.305u
 xfeed_10 feed_9 base gnd rppd w=2u l=2.305u
 
 * UNITS
-xce_1 mid base emit_1 gnd npn13G2 Nx=1   ; 18 units leave 4 mW of the 125 mW at tt
-xre_1 emit_1 gnd gnd rppd w=10u l=3.00u
+xce_1 mid base emit_1 gnd npn13G2 Nx=1   ; 36 halves of 0.61 mA, the cells' unit, as 18 pairs that leave 4 mW of the 125 mW at tt
+xre_1 emit_1 gnd gnd rppd w=5u l=3.01u   ; 170 ohm as in the cells
 xce_2 mid base emit_2 gnd npn13G2 Nx=1
-xre_2 emit_2 gnd gnd rppd w=10u l=3.00u
+xre_2 emit_2 gnd gnd rppd w=5u l=3.01u
 xce_3 mid base emit_3 gnd npn13G2 Nx=1
-xre_3 emit_3 gnd gnd rppd w=10u l=3.00u
+xre_3 emit_3 gnd gnd rppd w=5u l=3.01u
 xce_4 mid base emit_4 gnd npn13G2 Nx=1
-xre_4 emit_4 gnd gnd rppd w=10u l=3.00u
+xre_4 emit_4 gnd gnd rppd w=5u l=3.01u
 xce_5 mid base emit_5 gnd npn13G2 Nx=1
-xre_5 emit_5 gnd gnd rppd w=10u l=3.00u
+xre_5 emit_5 gnd gnd rppd w=5u l=3.01u
 xce_6 mid base emit_6 gnd npn13G2 Nx=1
-xre_6 emit_6 gnd gnd rppd w=10u l=3.00u
+xre_6 emit_6 gnd gnd rppd w=5u l=3.01u
 xce_7 mid base emit_7 gnd npn13G2 Nx=1
-xre_7 emit_7 gnd gnd rppd w=10u l=3.00u
+xre_7 emit_7 gnd gnd rppd w=5u l=3.01u
 xce_8 mid base emit_8 gnd npn13G2 Nx=1
-xre_8 emit_8 gnd gnd rppd w=10u l=3.00u
+xre_8 emit_8 gnd gnd rppd w=5u l=3.01u
 xce_9 mid base emit_9 gnd npn13G2 Nx=1
-xre_9 emit_9 gnd gnd rppd w=10u l=3.00u
+xre_9 emit_9 gnd gnd rppd w=5u l=3.01u
 xce_10 mid base emit_10 gnd npn13G2 Nx=1
-xre_10 emit_10 gnd gnd rppd w=10u l=3.00u
+xre_10 emit_10 gnd gnd rppd w=5u l=3.01u
 xce_11 mid base emit_11 gnd npn13G2 Nx=1
-xre_11 emit_11 gnd gnd rppd w=10u l=3.00u
+xre_11 emit_11 gnd gnd rppd w=5u l=3.01u
 xce_12 mid base emit_12 gnd npn13G2 Nx=1
-xre_12 emit_12 gnd gnd rppd w=10u l=3.00u
+xre_12 emit_12 gnd gnd rppd w=5u l=3.01u
 xce_13 mid base emit_13 gnd npn13G2 Nx=1
-xre_13 emit_13 gnd gnd rppd w=10u l=3.00u
+xre_13 emit_13 gnd gnd rppd w=5u l=3.01u
 xce_14 mid base emit_14 gnd npn13G2 Nx=1
-xre_14 emit_14 gnd gnd rppd w=10u l=3.00u
+xre_14 emit_14 gnd gnd rppd w=5u l=3.01u
 xce_15 mid base emit_15 gnd npn13G2 Nx=1
-xre_15 emit_15 gnd gnd rppd w=10u l=3.00u
+xre_15 emit_15 gnd gnd rppd w=5u l=3.01u
 xce_16 mid base emit_16 gnd npn13G2 Nx=1
-xre_16 emit_16 gnd gnd rppd w=10u l=3.00u
+xre_16 emit_16 gnd gnd rppd w=5u l=3.01u
 xce_17 mid base emit_17 gnd npn13G2 Nx=1
-xre_17 emit_17 gnd gnd rppd w=10u l=3.00u
+xre_17 emit_17 gnd gnd rppd w=5u l=3.01u
 xce_18 mid base emit_18 gnd npn13G2 Nx=1
-xre_18 emit_18 gnd gnd rppd w=10u l=3.00u
+xre_18 emit_18 gnd gnd rppd w=5u l=3.01u
+xce_19 mid base emit_19 gnd npn13G2 Nx=1
+xre_19 emit_19 gnd gnd rppd w=5u l=3.01u
+xce_20 mid base emit_20 gnd npn13G2 Nx=1
+xre_20 emit_20 gnd gnd rppd w=5u l=3.01u
+xce_21 mid base emit_21 gnd npn13G2 Nx=1
+xre_21 emit_21 gnd gnd rppd w=5u l=3.01u
+xce_22 mid base emit_22 gnd npn13G2 Nx=1
+xre_22 emit_22 gnd gnd rppd w=5u l=3.01u
+xce_23 mid base emit_23 gnd npn13G2 Nx=1
+xre_23 emit_23 gnd gnd rppd w=5u l=3.01u
+xce_24 mid base emit_24 gnd npn13G2 Nx=1
+xre_24 emit_24 gnd gnd rppd w=5u l=3.01u
+xce_25 mid base emit_25 gnd npn13G2 Nx=1
+xre_25 emit_25 gnd gnd rppd w=5u l=3.01u
+xce_26 mid base emit_26 gnd npn13G2 Nx=1
+xre_26 emit_26 gnd gnd rppd w=5u l=3.01u
+xce_27 mid base emit_27 gnd npn13G2 Nx=1
+xre_27 emit_27 gnd gnd rppd w=5u l=3.01u
+xce_28 mid base emit_28 gnd npn13G2 Nx=1
+xre_28 emit_28 gnd gnd rppd w=5u l=3.01u
+xce_29 mid base emit_29 gnd npn13G2 Nx=1
+xre_29 emit_29 gnd gnd rppd w=5u l=3.01u
+xce_30 mid base emit_30 gnd npn13G2 Nx=1
+xre_30 emit_30 gnd gnd rppd w=5u l=3.01u
+xce_31 mid base emit_31 gnd npn13G2 Nx=1
+xre_31 emit_31 gnd gnd rppd w=5u l=3.01u
+xce_32 mid base emit_32 gnd npn13G2 Nx=1
+xre_32 emit_32 gnd gnd rppd w=5u l=3.01u
+xce_33 mid base emit_33 gnd npn13G2 Nx=1
+xre_33 emit_33 gnd gnd rppd w=5u l=3.01u
+xce_34 mid base emit_34 gnd npn13G2 Nx=1
+xre_34 emit_34 gnd gnd rppd w=5u l=3.01u
+xce_35 mid base emit_35 gnd npn13G2 Nx=1
+xre_35 emit_35 gnd gnd rppd w=5u l=3.01u
+xce_36 mid base emit_36 gnd npn13G2 Nx=1
+xre_36 emit_36 gnd gnd rppd w=5u l=3.01u
 xcb_1 rep vcas mid gnd npn13G2 Nx=1
 xcb_2 rep vcas mid gnd npn13G2 Nx=1
 xcb_3 rep vcas mid gnd npn13G2 Nx=1

@@ -37,13 +37,14 @@ MIN_WIDTH = {"TopMetal1": 1.9, "TopMetal2": 2.0}   # TopMetal1 encloses TopVia2
 # Worst-case sheet and via resistances of the kit's process specification (ohm)
 SHEET = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103}
 VIA_OHM = {"Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0}
-UNIT_CURRENT = 1.22e-3
+HALF_CURRENT = 0.61e-3
 
 # FLOORPLAN
-PITCH = 12.0          # least unit pitch; keeps cell 1's collector rail near 60 um
-FEED_PITCH = 2.0      # rppd pieces of a feed string
-LOW_BAND = 5.0        # strap below the peaking caps, for ties and the feed pads
-RAIL = 1.0            # Metal3 base and vcas rails
+CAP_SPACE = 1.02        # TopMetal1 space less the cmim PCell's 0.31 um top plate inset on both sides
+RESISTOR_SPACE = 0.82    # SalBlock space plus the rppd PCell's 0.2 um SalBlock on both sides
+FEED_PITCH = 2.0        # rppd pieces of a feed string
+LOW_BAND = 5.0          # strap below the peaking caps, for ties and the feed pads
+RAIL = 1.0              # Metal3 base and vcas rails
 
 
 def microns(value):
@@ -152,7 +153,7 @@ BASE_Y = -1.13        # base strip centre
 
 
 class Row:
-    """One row of unit columns sharing a ground strap."""
+    """One row of pair columns sharing a ground strap."""
 
     def __init__(self, drawing, devices, y0):
         self.d = drawing
@@ -169,7 +170,8 @@ class Row:
         self.base_y = self.ce_y + BASE_Y
         self.vcas_y = self.cb_y + BASE_Y
 
-    def unit(self, x, devices, cell, number):
+    def half(self, x, side, devices, cell, number):
+        """Common-emitter half at x, its base exit on the side (-1 left, 1 right) away from the pair's axis."""
         d = self.d
         resistor = devices[f"xre{cell}_{number}"]
         peak = devices[f"xcpk{cell}_{number}"]
@@ -186,37 +188,39 @@ class Row:
         d.rect("Metal2", x - 0.4, head, x + 0.4, self.ce_y - 0.6)
         cap_top = self.y0 + LOW_BAND + 0.6 + peak["l"]
         d.rect("TopMetal1", x - 0.82, cap_top - 1.0, x + 0.82, self.landing + 0.95)
+        d.name("Metal2", f"emit{cell}_{number}", x, self.ce_y - 2.5)
 
-        # common-emitter and common-base devices
         d.transistor(x, self.ce_y)
-        d.transistor(x, self.cb_y)
+        exit_to_rail(d, x, self.base_y, side)
 
-        # base and vcas exits to their Metal3 rails
-        for y in (self.base_y, self.vcas_y):
-            d.rect("Metal1", x + 0.9, y - 0.12, x + 1.3, y + 0.12)
-            d.rect("Metal1", x + 1.2, y - 0.5, x + 2.3, y + 0.5)
-            d.rect("Metal2", x + 1.2, y - 0.5, x + 2.3, y + 0.5)
-            d.via_array(0, x + 1.2, y - 0.5, x + 2.3, y + 0.5)
-            d.via_array(1, x + 1.2, y - 0.5, x + 2.3, y + 0.5)
-
-        # mid node: collector of the lower device to emitter of the upper one
+        # collector pad, joined to the other half's by the mid bar
         d.rect("Metal1", x - 0.9, self.ce_y + 1.0, x + 0.9, self.ce_y + 2.4)
         d.via_array(0, x - 0.9, self.ce_y + 1.5, x + 0.9, self.ce_y + 2.4)
-        d.rect("Metal2", x - 0.9, self.ce_y + 1.5, x + 0.9, self.ce_y + 2.4)
+
+        # ground: resistor foot sits on the strap's Metal1
+        d.rect("Metal1", x - resistor["w"] / 2 + 0.02, self.strap_top - 0.2, x + resistor["w"] / 2 - 0.02, self.re_y - 0.13)
+
+    def pair(self, x, spacing, devices, cell, mid, halves):
+        """Two halves mirrored about x, the common-base device centred above them."""
+        d = self.d
+        for side, half in zip((-1, 1), halves):
+            self.half(x + side * spacing / 2, side, devices, cell, half)
+
+        # mid node: both collectors to the emitter of the common-base device
+        d.rect("Metal2", x - spacing / 2 - 0.9, self.ce_y + 1.5, x + spacing / 2 + 0.9, self.ce_y + 2.4)
         d.rect("Metal2", x - 0.5, self.ce_y + 2.0, x + 0.5, self.cb_y)
-        d.name("Metal2", f"mid{cell}_{number}", x, (self.ce_y + self.cb_y) / 2)
-        d.name("Metal2", f"emit{cell}_{number}", x, self.ce_y - 2.5)
+        d.name("Metal2", mid, x, (self.ce_y + self.cb_y) / 2)
+
+        d.transistor(x, self.cb_y)
+        exit_to_rail(d, x, self.vcas_y, 1)
 
         # collector stack to the top metal rail
         # Its pads are the smallest that hold four vias a level, because cell 1's tap has little capacitance to spare.
         d.rect("Metal1", x - 0.4, self.cb_y + 1.0, x + 0.4, self.c_y)
         d.stack(x, self.c_y, 0, 6, width=0.8)
 
-        # ground: resistor foot sits on the strap's Metal1
-        d.rect("Metal1", x - resistor["w"] / 2 + 0.02, self.strap_top - 0.2, x + resistor["w"] / 2 - 0.02, self.re_y - 0.13)
-
     def strap(self, x1, x2, feeds, gaps):
-        """Ground strap from x1 to x2 on Metal1 to Metal4, Metal5 under the caps."""
+        """Ground strap from x1 to x2 on Metal1 to Metal4, Metal5 under the caps; gaps are (left, right) between caps."""
         d = self.d
         y1, y2 = self.y0, self.strap_top
         for name in METALS[:4]:
@@ -226,9 +230,9 @@ class Row:
         # via rows in the low band and between the caps tie the layers together
         for index in range(3):
             d.via_array(index, x1, y1 + 0.4, x2, y1 + LOW_BAND - 0.4)
-        for gx in gaps:
+        for left, right in gaps:
             for index in range(4):
-                d.via_array(index, gx - 1.0, y1 + LOW_BAND + 0.4, gx + 1.0, y2 - 0.4)
+                d.via_array(index, left, y1 + LOW_BAND + 0.4, right, y2 - 0.4)
 
         # substrate ties along the strap
         x = x1 + 1.5
@@ -239,6 +243,17 @@ class Row:
 
         for f in feeds:
             d.label("Metal4", "gnd", f - 1.5, y1 + 0.5, f + 1.5, y1 + LOW_BAND - 0.5)
+
+
+def exit_to_rail(d, x, y, side):
+    """Base or vcas strip of a device at x out to a Metal3 rail at y, on one side."""
+    near, far = x + side * 1.2, x + side * 2.3
+    d.rect("Metal1", x + side * 0.9, y - 0.12, x + side * 1.3, y + 0.12)
+    box = (min(near, far), y - 0.5, max(near, far), y + 0.5)
+    d.rect("Metal1", *box)
+    d.rect("Metal2", *box)
+    d.via_array(0, *box)
+    d.via_array(1, *box)
 
 
 def feed_string(d, pieces, x_last, y0, x_base, rail):
@@ -265,11 +280,11 @@ def feed_string(d, pieces, x_last, y0, x_base, rail):
 
 
 def ground_drop(d, boxes, feet, pins, grid=1.0):
-    """Worst unit's static ground drop, solved as a resistor grid of the drawn strap.
+    """Worst half's static ground drop, solved as a resistor grid of the drawn strap.
 
     The strap (boxes) is cut into squares of the grid on Metal1 to Metal4. A
     square's own metal sets its sheet conductance to its neighbours, the vias drawn
-    inside it join the layers, every unit sinks its current into Metal1 along its
+    inside it join the layers, every half sinks its current into Metal1 along its
     resistor's foot, and the Metal4 under every gnd pin is held at 0 V.
     """
     dbu = d.layout.dbu
@@ -310,7 +325,7 @@ def ground_drop(d, boxes, feet, pins, grid=1.0):
     for x_left, x_right, y_top in feet:
         j = min(ny - 1, int((y_top - y1) / grid - 0.5))
         nodes = [node(0, i, j) for i in range(nx) if x_left <= x1 + (i + 0.5) * grid <= x_right]
-        sink[nodes] += UNIT_CURRENT / len(nodes)
+        sink[nodes] += HALF_CURRENT / len(nodes)
         foot_nodes.append(nodes)
     fixed = np.zeros(size, bool)
     for px1, py1, px2, py2 in pins:
@@ -352,11 +367,25 @@ def ground_drop(d, boxes, feet, pins, grid=1.0):
     return drops[worst], worst
 
 
+def pairs_of(devices, cell):
+    """Mid net and the two halves' numbers of every common-base device of a cell, in order."""
+    pairs = []
+    numbers = sorted(int(m.group(1)) for m in (re.match(rf"xcb{cell}_(\d+)$", k) for k in devices) if m)
+    for number in numbers:
+        mid = devices[f"xcb{cell}_{number}"]["nets"][2]
+        halves = sorted(int(k.split("_")[1]) for k, v in devices.items()
+                        if re.match(rf"xce{cell}_\d+$", k) and v["nets"][0] == mid)
+        if len(halves) != 2:
+            raise SystemExit(f"{mid} has {len(halves)} common-emitter halves, a pair needs two")
+        pairs.append((mid, halves))
+    return pairs
+
+
 def main(path):
     devices = parse(SCHEMATIC)
     d = Drawing()
     numbers = sorted({int(m.group(1)) for m in (re.match(r"xce(\d+)_", k) for k in devices) if m})
-    count = {c: sum(1 for k in devices if re.match(rf"xce{c}_\d+$", k)) for c in numbers}
+    pairs = {c: pairs_of(devices, c) for c in numbers}
 
     # BOTTOM BAND
     rail = (0.5, 1.5)
@@ -368,13 +397,17 @@ def main(path):
     upper = Row(d, devices, lower.top + 1.5)
 
     # CELLS ALONG X
-    pitch = max([PITCH] + [v["w"] + 3.22 for k, v in devices.items() if k.startswith("xcpk")]
-                + [v["w"] + 2.0 for k, v in devices.items() if k.startswith("xre")])
+    # Halves sit at the least spacing, which the npn13G2 cells set where they abut, and pairs at twice it.
+    peak = max(v["w"] for k, v in devices.items() if k.startswith("xcpk"))
+    resistor = max(v["w"] for k, v in devices.items() if k.startswith("xre"))
+    spacing = max(d.npn.dbbox().width(), peak + CAP_SPACE, resistor + RESISTOR_SPACE)
+    spacing = np.ceil(spacing * 100 - 1e-6) / 100
+    pitch = 2 * spacing
     plan = []
     x = 0.0
     for c in numbers:
-        rows = 2 if count[c] > 6 else 1
-        per_row = -(-count[c] // rows)
+        rows = 2 if len(pairs[c]) > 6 else 1
+        per_row = -(-len(pairs[c]) // rows)
         cs = devices[f"xcs{c}"]
         vcap = devices[f"xcvcas{c}"]
         damp = devices.get(f"xrdamp{c}")
@@ -405,13 +438,14 @@ def main(path):
         columns = [p["first"] + (i + 0.5) * pitch for i in range(p["per_row"])]
         rows = [lower, upper][:p["rows"]]
 
-        # UNITS
-        number = 1
+        # PAIRS
+        placed = []
+        for index, (mid, halves) in enumerate(pairs[c]):
+            row = rows[index // p["per_row"]]
+            column = columns[index % p["per_row"]]
+            row.pair(column, spacing, devices, c, mid, halves)
+            placed += [(row, column + side * spacing / 2, half) for side, half in zip((-1, 1), halves)]
         for row in rows:
-            for column in columns:
-                if number <= count[c]:
-                    row.unit(column, devices, c, number)
-                number += 1
             d.rect("Metal3", p["first"] + 1.0, row.base_y - RAIL / 2, p["end"] - 1.0, row.base_y + RAIL / 2)
             d.name("Metal3", f"base{c}", p["first"] + 1.5, row.base_y)
             if row is lower and p["rows"] == 2:
@@ -474,25 +508,24 @@ def main(path):
             d.rect("Metal3", bar, lower.vcas_y - RAIL / 2, bar + 1.0, upper.vcas_y + RAIL / 2)
 
         # GROUND
-        cap_gaps = [column + pitch / 2 for column in columns[:-1]]
+        centres = [column + side * spacing / 2 for column in columns for side in (-1, 1)]
+        cap_gaps = [(a + peak / 2, b - peak / 2) for a, b in zip(centres, centres[1:])]
         for row in rows:
             if row is upper:
                 x1, x2 = p["first"] - 4.0, p["end"] + 0.2
-                upper.strap(x1, x2, [p["mid"]], cap_gaps + [x1 + 1.5])
+                upper.strap(x1, x2, [p["mid"]], cap_gaps + [(x1 + 0.5, x1 + 2.5)])
                 for name in METALS[:4]:
                     d.rect(name, x1, lower.y0, p["first"] - 0.5, upper.strap_top)
                 boxes.append((x1, lower.y0, p["first"] - 0.5, upper.strap_top))
             else:
                 x1, x2 = p["x0"], p["right"] + (1.0 if p is not plan[-1] else 0.0)
-                lower.strap(x1, x2, [p["mid"]], cap_gaps + [p["first"] - 1.0, p["end"] + 1.0])
+                lower.strap(x1, x2, [p["mid"]], cap_gaps + [(p["first"] - 2.0, p["first"]), (p["end"], p["end"] + 2.0)])
             boxes.append((x1, row.y0, x2, row.strap_top))
             pins.append((p["mid"] - 1.5, row.y0 + 0.5, p["mid"] + 1.5, row.y0 + LOW_BAND - 0.5))
-        for number in range(1, count[c] + 1):
-            row = rows[(number - 1) // p["per_row"]]
-            column = columns[(number - 1) % p["per_row"]]
-            width = devices[f"xre{c}_{number}"]["w"]
-            feet.append((column - width / 2, column + width / 2, row.strap_top))
-            names.append(f"xre{c}_{number}")
+        for row, x, half in placed:
+            width = devices[f"xre{c}_{half}"]["w"]
+            feet.append((x - width / 2, x + width / 2, row.strap_top))
+            names.append(f"xre{c}_{half}")
 
     # GLOBAL RAILS
     first = plan[0]["first"]
@@ -507,7 +540,7 @@ def main(path):
     drop, worst = ground_drop(d, boxes, feet, pins)
     print(f"worst ground drop: {drop * 1e3:.3f} mV under {names[worst]}, from a 1 um resistor grid of the drawn "
           f"strap on Metal1 to Metal4 (maximum sheet resistances of the process specification, "
-          f"{VIA_OHM['Via1']:.0f} ohm a via), {UNIT_CURRENT * 1e3:.2f} mA into every unit's foot, "
+          f"{VIA_OHM['Via1']:.0f} ohm a via), {HALF_CURRENT * 1e3:.2f} mA into every half's foot, "
           f"Metal4 under every gnd pin at 0 V")
 
 

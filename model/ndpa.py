@@ -13,26 +13,29 @@ F_Q = 10e9
 # the extracted core's loading at 10 GHz less the schematic core's (taps bench).
 BASE_LINE = {
     "arms": [199e-12, 398e-12, 398e-12, 398e-12, 199e-12],
-    "taps": [(56.4 + 36.7) * 1e-15, (127.3 + 13.7) * 1e-15, (134.9 + 11.3) * 1e-15, (143.0 + 8.5) * 1e-15],
+    "taps": [(17.7 + 39.2) * 1e-15, (117.8 + 14.1) * 1e-15, (128.9 + 11.4) * 1e-15, (140.3 + 8.3) * 1e-15],
     "dump": 50.0,
 }
 COLLECTOR_LINE = {
     "arms": [796e-12, 531e-12, 434e-12, 398e-12],
-    "taps": [26.0e-15, (83.8 + 7.3) * 1e-15, (121.3 + 5.5) * 1e-15, (145.9 + 3.8) * 1e-15],
+    "taps": [26.5e-15, (83.8 + 7.3) * 1e-15, (121.3 + 5.4) * 1e-15, (145.9 + 3.5) * 1e-15],
     "dump": 100.0,
     "dump_block": 10e-12,
     "output_block": 20e-12,
     "choke": 100e-9,
 }
 PAD = 80e-15
-UNITS = [12, 3, 2, 1]
+UNITS = [12, 3, 2, 1]   # pairs a cell
 UNIT = {
-    "series_cap": 97e-15,
-    "feed": 60e3,
-    "emitter_resistor": 85.0,
-    "emitter_cap": 97.3e-15,
+    "halves": 2,   # common-emitter halves a pair, into one common-base device
+    "series_cap": 97e-15,   # a pair
+    "feed": 60e3,   # a pair
+    "emitter_resistor": 170.0,   # a half
+    "emitter_cap": 25.0e-15,   # a half
     "card_re": 28.52,
     "card_rbx": 26.7,
+    "card_cbco": 0.59e-15,   # base-collector overlap, constant in the card
+    "card_cbeo": 0.21e-15,   # base-emitter overlap
 }
 OP_FIELDS = ["gm", "gpi", "gmu", "gx", "cbe", "cbc", "cbep", "cbcp"]
 
@@ -65,28 +68,37 @@ def abcd_to_y(abcd):
 
 # CELL MODEL
 def unit_admittances(frequency, common_emitter, common_base, unit=UNIT):
-    """Input admittance, transadmittance and output admittance of one cascode unit.
+    """Input admittance, transadmittance and output admittance of one cascode pair.
 
-    The common-emitter device is a hybrid-pi from its operating point, with the
-    card's emitter and extrinsic base resistance and the unit's series cap and feed.
-    The common-base device passes the collector current into the line.
+    A common-emitter half is a hybrid-pi from its operating point, with the
+    card's emitter and extrinsic base resistance and its overlap capacitances,
+    and the pair's halves are alike in parallel. The extrinsic base-collector
+    junction (cbep, the parasitic pnp's emitter junction in the card) and the
+    base-collector overlap hang from the outer base to the collector, where the
+    Miller effect of the cascode's emitter acts on them. The pair has one series
+    cap and feed, and its common-base device passes the collector current into
+    the line.
     """
     omega = 2j * np.pi * frequency
-    ce, cb = common_emitter, common_base
-    base_conductance = 1 / (1 / ce["gx"] + unit["card_rbx"])
+    n = unit["halves"]
+    ce = {field: n * value for field, value in common_emitter.items()}
+    cb = common_base
+    base_conductance = n / (1 / common_emitter["gx"] + unit["card_rbx"])
     y_pi = ce["gpi"] + omega * ce["cbe"]
     y_mu = ce["gmu"] + omega * ce["cbc"]
     y_cs = omega * unit["series_cap"]
-    y_ep = omega * ce["cbep"]
-    g_emitter = 1 / (unit["card_re"] + unit["emitter_resistor"] / (1 + omega * unit["emitter_resistor"] * unit["emitter_cap"]))
+    y_bc = omega * (ce["cbep"] + n * unit["card_cbco"])
+    y_be = omega * n * unit["card_cbeo"]
+    resistor = unit["emitter_resistor"]
+    g_emitter = n / (unit["card_re"] + resistor / (1 + omega * resistor * unit["emitter_cap"]))
     y_cascode = cb["gm"] + cb["gpi"] + omega * cb["cbe"]
 
     # nodes: outer base, inner base, emitter, cascode emitter
     matrix = np.array([
-        [y_cs + 1 / unit["feed"] + base_conductance + y_ep, -base_conductance, -y_ep, 0],
+        [y_cs + 1 / unit["feed"] + base_conductance + y_be + y_bc, -base_conductance, -y_be, -y_bc],
         [-base_conductance, base_conductance + y_pi + y_mu, -y_pi, -y_mu],
-        [-y_ep, -y_pi - ce["gm"], y_pi + y_ep + ce["gm"] + g_emitter, 0],
-        [0, ce["gm"] - y_mu, -ce["gm"], y_mu + omega * ce["cbcp"] + y_cascode],
+        [-y_be, -y_pi - ce["gm"], y_pi + y_be + ce["gm"] + g_emitter, 0],
+        [-y_bc, ce["gm"] - y_mu, -ce["gm"], y_mu + y_bc + omega * ce["cbcp"] + y_cascode],
     ], dtype=complex)
     drive = np.array([y_cs, 0, 0, 0], dtype=complex)
     outer, _, _, cascode_emitter = np.linalg.solve(matrix, drive)
@@ -106,7 +118,7 @@ def s_parameters(frequencies, cells, base=BASE_LINE, collector=COLLECTOR_LINE, p
 
 
 def hand_cell_admittances(frequency, cells):
-    """Admittance matrix of every cell, from one unit's op values times its unit count."""
+    """Admittance matrix of every cell, from one pair's op values times its pair count."""
     result = np.zeros((len(UNITS), 2, 2), dtype=complex)
     for index, (units, (common_emitter, common_base)) in enumerate(zip(UNITS, cells)):
         y_in, y_transfer, y_out = unit_admittances(frequency, common_emitter, common_base)

@@ -29,15 +29,15 @@ def test_passive_driver_has_no_gain():
 
 
 def test_gain_follows_first_cell_transconductance():
-    # With an ideal 1/(RE + re) unit and no capacitance, S21 at low frequency
-    # is 12 g / 20 mS less the divider loss of 97 fF into the feed.
+    # With ideal 1/(RE + re) halves and no capacitance, S21 at low frequency
+    # is 12 pairs of g / 20 mS less the divider loss of 97 fF into the feed.
     unit = dict(IDEAL, gm=1.0, gx=1e9)
     cascode = dict(IDEAL, gm=1.0)
     cells = [(unit, cascode)] * 4
     frequency = np.array([1e9])
     s = ndpa.s_parameters(frequency, cells)
-    g_unit = 1 / (ndpa.UNIT["card_re"] + ndpa.UNIT["emitter_resistor"] + 1.0)
-    expected = 12 * g_unit / 0.020
+    g_pair = ndpa.UNIT["halves"] / (ndpa.UNIT["card_re"] + ndpa.UNIT["emitter_resistor"] + 1.0)
+    expected = 12 * g_pair / 0.020
     assert abs(s[0, 1, 0]) == pytest.approx(expected, rel=0.08)
     assert abs(s[0, 1, 0]) != pytest.approx(expected / 2, rel=0.08)
 

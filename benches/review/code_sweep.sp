@@ -43,12 +43,12 @@ while code < 64
 
   * largest collector-emitter voltages
   let diode = 0
-  foreach unit 1 2
+  foreach unit 1 2 3 4
     let vce = v(xdut.vbias) - v(xdut.xbias.emit_$unit)
     let diode = (diode + vce + abs(diode - vce)) / 2
   end
   let lower = 0
-  foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36
     let vce = v(xdut.xreplica.mid) - v(xdut.xreplica.emit_$unit)
     let lower = (lower + vce + abs(lower - vce)) / 2
   end

@@ -35,13 +35,17 @@ echo "vbias_v = $&vbias_v"
 echo "unit_ma = $&unit_ma"
 echo "cascode_v = $&cascode_v"
 
-* largest Vce of the common-emitter and common-base devices, each unit's own mid node
+* largest Vce of the common-emitter halves and common-base devices, each pair's own mid node
 let lower = 0
 let upper = 0
-foreach unit 1 2 3 4 5 6 7 8 9 10 11 12
-  let vce = v(xcore.mid1_$unit) - v(xcore.emit1_$unit)
+foreach pair 1 2 3 4 5 6 7 8 9 10 11 12
+  let first = 2 * $pair - 1
+  let second = 2 * $pair
+  let vce = v(xcore.mid1_$pair) - v(xcore.emit1_$&first)
   let lower = (lower + vce + abs(lower - vce)) / 2
-  let vce = v(c1) - v(xcore.mid1_$unit)
+  let vce = v(xcore.mid1_$pair) - v(xcore.emit1_$&second)
+  let lower = (lower + vce + abs(lower - vce)) / 2
+  let vce = v(c1) - v(xcore.mid1_$pair)
   let upper = (upper + vce + abs(upper - vce)) / 2
 end
 echo "vce_ce_v = $&lower"
