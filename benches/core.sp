@@ -24,7 +24,7 @@ rs4 b4 0 50
 xcore b1 b2 b3 b4 c1 c2 c3 c4 vbias vcas 0 ndpa_core
 
 .control
-* Bisection on vbias for 22 mA in the four cells (1.22 mA a unit)
+* Bisection on vbias for 22 mA in the four cells (1.22 mA a pair)
 let low = 0.7
 let high = 1.8
 let target = 21.96e-3

@@ -153,9 +153,56 @@ rppd went to 85 ohm and the replica to 18 units (1.050% over 300 samples at tt,
 schematic), which leaves 4 mW of the 125 mW at tt and S21 at 10.5 dB at ss_hot
 on the extracted core. The feed adds little, because a larger unit's beta rises
 with its area and its base current hardly moves. The extracted core draws new
-samples and read 1.10 to 1.14% over 100 samples, so the row is open
-(runs/attempts/replica_tracking-1 to -3). The remaining lever is the unit:
-twice as many units at half the current each would halve the area term.
+samples and read 1.10 to 1.14% over 100 samples, so the row stayed open
+(runs/attempts/replica_tracking-1 to -3). The remaining lever was the unit,
+and the fix is the cascode pair of the next entry.
+
+Cascode pairs for the replica's tracking
+----------------------------------------
+
+A unit of one npn13G2 at 1.22 mA is near high injection, and the fitted slope
+of its current on its drawn area was 0.31 even with 85 ohm of emitter rppd. Every
+unit is now a pair: two common-emitter halves of 0.61 mA, each with its own
+170 ohm rppd and peaking cap, whose collectors share the mid node of one
+common-base device. A half draws its own area, and at half the current its
+slope falls to about 0.22, so the 36 halves of the cells and the 36 of the
+replica each give about 0.37%. The pair keeps the unit's current, so the power,
+the feeds and the collector side stay as they were (c1 61 fF against 60 fF).
+The mismatch bench then read 0.59% at tt on the schematic and 0.52 to 0.55% on
+the extracted core at the four corners, 100 samples each. The halves add
+their junction capacitance at the bases, and b1 now carries 141 fF of its
+159 fF tap from cell 1 and its wiring.
+
+Gain tilt of the pairs
+----------------------
+
+With the 8.3 ps peaking of the single units (48.8 fF a half), the pairs raised
+S21 by 0.8 dB but tilted it up toward 18 GHz: flatness 1.29 to 2.18 dB at the
+four corners on the extracted core, against 1.07 to 1.63 dB before. Two halves
+at 0.61 mA have 13% more intrinsic transconductance than one unit at 1.22 mA
+(37.9 against 33.3 mS at tt), and their input capacitance rose with the doubled
+junctions. sparam runs of the extracted core with the peaking cap at 40, 35, 30,
+25 and 22 fF a half gave flatness at tt, ss_hot, ss_cold and ff_cold of 0.92,
+1.63, 1.71 and - (40 fF, ff_cold not run), 0.50, 1.34, 1.40 and - (35 fF),
+0.17, 1.09, 1.12 and 0.83 (30 fF), 0.29, 0.94, 0.90 and 0.95 (25 fF), and 0.50,
+1.04, 0.99 and 1.08 dB (22 fF). The cap is now 25 fF (4.3 ps), and the lowest
+S21 is 10.7 dB at ss_hot. Those runs had the taps balanced for 48.8 fF, and
+the taps were re-balanced once more for 25 fF.
+
+Hand calculation's base-collector junction
+------------------------------------------
+
+With the pairs, the hand calculation read 0.8 to 1.0 dB above the extracted
+transistors over the whole band at tt (0.95 dB worst, against a 1 dB row), and
+its cell 1 loaded b1 with 50 fF where the taps bench on the schematic read
+105 fF. It took the card's cbep as a base-emitter capacitance, but in the card
+it is the extrinsic base-collector junction (the parasitic pnp's emitter
+junction), and it left out the card's constant base-collector and base-emitter
+overlaps (cbco, cbeo). With cbep and cbco from the outer base to the collector,
+where the cascode's emitter multiplies them, cell 1's input rose to 86 fF and
+its transconductance at 1 GHz fell from 91 to 88 mS (84 mS on the extracted
+transistors), and the error at tt fell to 0.53 to 0.56 dB for every peaking cap
+tried.
 
 vcas rail resonance
 -------------------
@@ -204,3 +251,27 @@ tens of percent. The band of the specification starts at 2 GHz and on-chip MIM
 cannot reach a corner below 1 MHz, so the fix is the system's: a bias tee or
 external DC block and choke where long runs must pass. The delay ripple adds
 at most 0.70 ps of jitter, taken on PRBS7 where the wander does not hide it.
+
+Compression bench past its time-out
+-----------------------------------
+
+With the pairs, the core has 54 npn13G2 and the replica 54, and the compression
+bench's 128 ns transient (21 steps of 1 dB from -18 dBm) took 16 to 18 minutes
+at tt, ss_cold and ff_cold in ``make test`` and passed its 20 minute time-out
+at ss_hot, so the row was not measured. KLU was no faster on this deck (more
+than 17.5 minutes against 17.5 minutes alone at tt), a reltol of 1e-3 took
+15.5 minutes, and 4 ps steps fail the measurement's check of 32 samples a
+period. The sweep now keeps two small-signal steps (-18 and -17 dBm), two on
+the way (-12 and -9 dBm) and the 1 dB steps from -7 to 2 dBm where every
+corner's compression point lies, 14 steps and 86 ns.
+
+No operating point in some mismatch samples
+-------------------------------------------
+
+With the pairs, two of the 100 ss_hot samples of the mismatch bench in ``make
+test`` (45 and 80) found no operating point: the first Newton iteration ended
+with ngspice's warning on the self-heating devices' power, gmin and source
+stepping failed, and the row was not measured. 1 Tohm from every node to ground
+(rshunt) let those two converge, but two of the 300 ss_hot samples of ``make
+review`` (204 and 214) then failed, and KLU failed five of them. Starting from
+gmin stepping (``option noopiter``) found every ss_hot sample of the 300.

@@ -1,7 +1,7 @@
 beitaperdriver cell 1 alone, divider, transconductance and delay
 
 * BIAS
-* vbias is set for the unit current by a DC search below. V_CAS comes from the
+* vbias is set for the pair current by a DC search below. V_CAS comes from the
 * bias block's divider, so that the core's local vcas caps do their work.
 .param vb=1.0
 vbias vbias 0 {vb}

@@ -21,7 +21,7 @@ vc4 vcc_pa c4 dc 0 ac 0
 xcore b1 b2 b3 b4 c1 c2 c3 c4 vbias vcas 0 ndpa_core
 
 .control
-* Bisection on vbias for 1.22 mA a unit
+* Bisection on vbias for 1.22 mA a pair
 let low = 0.7
 let high = 1.8
 repeat 24

@@ -1,6 +1,6 @@
 # beitaperdriver
 
-beitaperdriver is a 2 to 18 GHz non-uniform distributed modulator driver on IHP SG13G2, the last analog stage before an off-chip optical modulator. Four npn13G2 cascode cells of 12, 3, 2 and 1 unit transistors sit between a 50 ohm base line and a collector line whose impedance tapers from 100 ohm at the dump to 50 ohm at the output, so every cell sees its optimum load and the same swing. Every common-emitter device is a unit of one npn13G2 with its own 85 ohm rppd emitter resistor, and each cell takes its base bias through a ten-piece rppd feed and its signal through a series cap_cmim. A replica cell of 18 units, a 6-bit current DAC and a continuous-time comparator set the cells to 22 mA at power-up under a successive-approximation controller in SystemVerilog. A Python model of the lines and cells, with its parameters from block simulations at each corner, gives the gain ripple, group-delay ripple and compression and drives a PRBS eye record.
+beitaperdriver is a 2 to 18 GHz non-uniform distributed modulator driver on IHP SG13G2, the last analog stage before an off-chip optical modulator. Four npn13G2 cascode cells of 12, 3, 2 and 1 cascode pairs sit between a 50 ohm base line and a collector line whose impedance tapers from 100 ohm at the dump to 50 ohm at the output, so every cell sees its optimum load and the same swing. A pair is two common-emitter npn13G2 halves of 0.61 mA, each with its own 170 ohm rppd emitter resistor and peaking cap, under one common-base npn13G2, and each cell takes its base bias through a ten-piece rppd feed and its signal through a series cap_cmim. A replica cell of 18 pairs, a 6-bit current DAC and a continuous-time comparator set the cells to 22 mA at power-up under a successive-approximation controller in SystemVerilog. A Python model of the lines and cells, with its parameters from block simulations at each corner, gives the gain ripple, group-delay ripple and compression and drives a PRBS eye record.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -8,20 +8,20 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
             vcc_pa -- choke, 100 nH (off core)
                           |
  rf_in - base line B1..B4 (50 ohm, half inductors at the ends) - 50 ohm dump
-                |Cs1   |Cs2   |Cs3   |Cs4         series cap_cmim, 97 fF a unit
-              cell1  cell2  cell3  cell4          cascodes of 12, 3, 2, 1 units
+                |Cs1   |Cs2   |Cs3   |Cs4         series cap_cmim, 97 fF a pair
+              cell1  cell2  cell3  cell4          cascodes of 12, 3, 2, 1 pairs
                 |      |      |      |
  100 ohm dump - collector line C1..C4 (100, 66.7, 54.5, 50 ohm) - DC block - rf_out
  (AC coupled)                                          50 ohm + 80 fF pad
- iref - reference mirror - DAC (code[5:0]) - bias diode (2 units) - vbias
-        vbias - one feed string per cell - cells and replica (18 units)
+ iref - reference mirror - DAC (code[5:0]) - bias diode (2 pairs) - vbias
+        vbias - one feed string per cell - cells and replica (18 pairs)
         replica current - comparator - cmp
  clk, rst_n, cmp - bias_cal (SystemVerilog) - code[5:0], done
 ```
 
 ## Results
 
-The core (ndpa_core: the 18 cascode units with their emitter rppd and peaking caps, the series caps, the feed strings and the local vcas caps) is drawn, and every figure below that involves it is simulated on its extracted netlist (capacitance only). The lines, the choke, the bias, the DAC, the replica and the comparator stay schematic, as the plan has it. The figures are from `signoff run signoff/beitaperdriver.toml` as `bash .ci/run` runs it (through `make test`) in a clean clone of commit 81da770, at the four locked corners (tt, ss_hot, ss_cold and ff_cold), and they are read from that run's build/signoff/beitaperdriver/spec/table.md and values.csv, and for the model's own figures from its run logs (spec/model/CORNER/command.log). That table reads "met on the schematic" for every row that simulates a circuit, because signoff marks a row schematic when any block of its bench has no layout; the run's netlist of ndpa_core is the extracted one (signoff/pending, extracted_status). `make typical` repeats the tt column of the main benches alone.
+The core (ndpa_core: the 18 cascode pairs with their emitter rppd and peaking caps, the series caps, the feed strings and the local vcas caps) is drawn, and every figure below that involves it is simulated on its extracted netlist (capacitance only). The lines, the choke, the bias, the DAC, the replica and the comparator stay schematic, as the plan has it. The figures are from `signoff run signoff/beitaperdriver.toml` as `bash .ci/run` runs it (through `make test`) in a clean clone of commit 81da770, at the four locked corners (tt, ss_hot, ss_cold and ff_cold), and they are read from that run's build/signoff/beitaperdriver/spec/table.md and values.csv, and for the model's own figures from its run logs (spec/model/CORNER/command.log). That table reads "met on the schematic" for every row that simulates a circuit, because signoff marks a row schematic when any block of its bench has no layout; the run's netlist of ndpa_core is the extracted one (signoff/pending, extracted_status). `make typical` repeats the tt column of the main benches alone.
 
 | Figure | Source | Limit | tt | Worst corner |
 |---|---|---|---|---|
