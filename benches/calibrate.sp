@@ -41,6 +41,9 @@ xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp
 .options method=gear gmin=1e-11
 
 .control
+* KLU takes 51 s where the default solver takes 93 s for a sample at tt, with
+* the same figures to every printed digit
+option klu
 save v(rst_n) v(done) v(cmp) v(half) v(vcc_pa) v(vcc) v(vddd) i(vcc_pa) i(vcc) i(vddd) l.xdut.xchoke.xl.lcoil#branch
 tran 100p 1800n 0 1n
 

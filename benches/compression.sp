@@ -13,20 +13,19 @@ iref vcc iref 100u
 .include benches/code_pins.inc
 
 * STEPPED TONE
-* 14 steps of available power, 6 ns each from 2 ns, so the bias network and the
+* 12 steps of available power, 6 ns each from 2 ns, so the bias network and the
 * choke settle for 4 ns before the last 2 ns are measured. Two steps at -18 and
 * -17 dBm give the small-signal gain, and 1 dB steps from -7 to 2 dBm hold every
 * corner's compression point; the 21 steps of 1 dB took 16 to over 20 minutes
 * at a corner with the pairs' core.
 venvelope envelope 0 pwl(
 + 0 0  1.9e-09 0  2.1e-09 0.079621  8e-09 0.079621
-+ 8.1e-09 0.089337  1.4e-08 0.089337  1.41e-08 0.158866  2e-08 0.158866
-+ 2.01e-08 0.224404  2.6e-08 0.224404  2.61e-08 0.282508  3.2e-08 0.282508
-+ 3.21e-08 0.316979  3.8e-08 0.316979  3.81e-08 0.355656  4.4e-08 0.355656
-+ 4.41e-08 0.399052  5e-08 0.399052  5.01e-08 0.447744  5.6e-08 0.447744
-+ 5.61e-08 0.502377  6.2e-08 0.502377  6.21e-08 0.563677  6.8e-08 0.563677
-+ 6.81e-08 0.632456  7.4e-08 0.632456  7.41e-08 0.709627  8e-08 0.709627
-+ 8.01e-08 0.796214  8.6e-08 0.796214 )
++ 8.1e-09 0.089337  1.4e-08 0.089337  1.41e-08 0.282508  2e-08 0.282508
++ 2.01e-08 0.316979  2.6e-08 0.316979  2.61e-08 0.355656  3.2e-08 0.355656
++ 3.21e-08 0.399052  3.8e-08 0.399052  3.81e-08 0.447744  4.4e-08 0.447744
++ 4.41e-08 0.502377  5e-08 0.502377  5.01e-08 0.563677  5.6e-08 0.563677
++ 5.61e-08 0.632456  6.2e-08 0.632456  6.21e-08 0.709627  6.8e-08 0.709627
++ 6.81e-08 0.796214  7.4e-08 0.796214 )
 bdrive drive 0 v = v(envelope) * sin(6.283185307e10 * time)
 rsource drive rf_in 50
 
@@ -62,7 +61,7 @@ save v(xdut.xcore.mid1_6) v(xdut.xcore.emit1_11) v(xdut.xcore.emit1_12) v(xdut.x
 save v(xdut.xcore.emit1_17) v(xdut.xcore.emit1_18) v(xdut.xcore.mid1_10) v(xdut.xcore.emit1_19) v(xdut.xcore.emit1_20) v(xdut.xcore.mid1_11) v(xdut.xcore.emit1_21) v(xdut.xcore.emit1_22) v(xdut.xcore.mid1_12) v(xdut.xcore.emit1_23)
 save v(xdut.xcore.emit1_24) v(xdut.xcore.mid2_1) v(xdut.xcore.emit2_1) v(xdut.xcore.emit2_2) v(xdut.xcore.mid2_2) v(xdut.xcore.emit2_3) v(xdut.xcore.emit2_4) v(xdut.xcore.mid2_3) v(xdut.xcore.emit2_5) v(xdut.xcore.emit2_6)
 save v(xdut.xcore.mid3_1) v(xdut.xcore.emit3_1) v(xdut.xcore.emit3_2) v(xdut.xcore.mid3_2) v(xdut.xcore.emit3_3) v(xdut.xcore.emit3_4) v(xdut.xcore.mid4_1) v(xdut.xcore.emit4_1) v(xdut.xcore.emit4_2)
-tran 2p 86n 0 2p
+tran 2p 74n 0 2p
 * Elementwise maximum as (a + b + |a - b|) / 2 over the three devices of every pair
 let vce = v(xdut.c1) - v(xdut.xcore.mid1_1)
 foreach pair 1 2 3 4 5 6 7 8 9 10 11 12

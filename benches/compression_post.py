@@ -13,7 +13,7 @@ SCHEDULE = ToneSteps(
     frequency=10e9,
     step_duration=6e-9,
     settle_time=4e-9,
-    input_dbm=(-18.0, -17.0, -12.0, -9.0) + tuple(float(power) for power in range(-7, 3)),
+    input_dbm=(-18.0, -17.0) + tuple(float(power) for power in range(-7, 3)),
     start=2e-9,
 )
 # The architecture's device-limit case is the output at 6 dBm

@@ -1,7 +1,7 @@
 .subckt ndpa_core b1 b2 b3 b4 c1 c2 c3 c4 vbias vcas gnd
 
 * CELL 1
-xcs1 b1 base1 cap_cmim w=27.71u l=27.71u   ; 97 fF a pair, divider near 0.89
+xcs1 b1 base1 cap_cmim w=27.71u l=27.71u   ; 97 fF a pair, divider near 0.88
 xfeed1_1 vbias feed1_1 gnd rppd w=1u l=1.67u   ; 60 kohm / N pairs as ten equal pieces, so their sheet draws average
 xfeed1_2 feed1_1 feed1_2 gnd rppd w=1u l=1.67u
 xfeed1_3 feed1_2 feed1_3 gnd rppd w=1u l=1.67u

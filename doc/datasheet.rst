@@ -3,15 +3,16 @@ beitaperdriver datasheet
 
 beitaperdriver is a 2 to 18 GHz non-uniform distributed driver for an off-chip
 optical modulator, in IHP SG13G2. Four npn13G2 cascode cells of 12, 3, 2 and 1
-units are tapped between a 50 ohm base line and a collector line that tapers from
+pairs are tapped between a 50 ohm base line and a collector line that tapers from
 100 ohm at the dump to 50 ohm at the output, so every cell sees its optimum load
-and the same swing. Each unit has its own 85 ohm rppd emitter resistor, and each
-cell takes its signal through a series cap_cmim and its bias through a ten-piece
-rppd feed. The lines, the off-core choke and the dumps are lumped, with every
-inductor a Q 15 model.
+and the same swing. A pair is two common-emitter halves of 0.61 mA, each with
+its own 170 ohm rppd emitter resistor and 25 fF peaking cap, under one
+common-base device, and each cell takes its signal through a series cap_cmim and
+its bias through a ten-piece rppd feed. The lines, the off-core choke and the
+dumps are lumped, with every inductor a Q 15 model.
 
 The bias calibrates itself after reset. A 6-bit binary-weighted current DAC sets
-the bias diode that feeds the cells and an 18-unit replica cell, and a
+the bias diode that feeds the cells and an 18-pair replica cell, and a
 continuous-time comparator weighs the replica's current against a multiple of
 iref. The controller bias_cal (SystemVerilog) runs a successive-approximation
 search on the comparator's decision, one bit every four clock cycles, and
@@ -25,14 +26,14 @@ Block diagram
               vcc_pa --> choke, 100 nH, off core
                             |
    rf_in --> base line, 50 ohm, half inductors at both ends --> 50 ohm dump
-                  |Cs1    |Cs2    |Cs3    |Cs4       series cap_cmim, 97 fF a unit
-                cell 1  cell 2  cell 3  cell 4       cascodes of 12, 3, 2 and 1 units
+                  |Cs1    |Cs2    |Cs3    |Cs4       series cap_cmim, 97 fF a pair
+                cell 1  cell 2  cell 3  cell 4       cascodes of 12, 3, 2 and 1 pairs
                   |       |       |       |
    100 ohm dump <-- collector line, 100 / 66.7 / 54.5 / 50 ohm --> DC block --> rf_out
    (AC coupled)
 
-   iref --> reference mirror --> DAC, code[5:0] --> bias diode, 2 units --> vbias
-   vbias --> one feed string a cell --> cells 1 to 4 and the replica, 18 units
+   iref --> reference mirror --> DAC, code[5:0] --> bias diode, 2 pairs --> vbias
+   vbias --> one feed string a cell --> cells 1 to 4 and the replica, 18 pairs
    replica current --> comparator --> cmp
    clk, rst_n, cmp --> bias_cal --> code[5:0], done
 
@@ -96,13 +97,13 @@ Results
 The transistor, model-agreement, controller and flow figures are from
 ``signoff run signoff/beitaperdriver.toml`` and the layout figures from
 ``signoff run signoff/ndpa_core.toml``, both as ``bash .ci/run`` runs them in
-a clean clone of commit 81da770, read from their spec/table.md and
+a clean clone of commit f09d170, read from their spec/table.md and
 spec/values.csv, and for the model's own figures from the model bench's logs
 (spec/model/CORNER/command.log). In that run ndpa_core is simulated from its
 extracted layout (capacitance only), and the lines, choke, bias, DAC, replica
 and comparator are schematics. signoff's table reads "met on the schematic"
 for every row that simulates a circuit, because one block of each bench has
-no layout. The eye figures are from ``make eye`` on commit 8440199, whose
+no layout. The eye figures are from ``make eye`` on commit f09d170, whose
 model figures equal those of the sign-off run. The plots are drawn by ``make
 datasheet`` from these runs. A corner marked "not run" is one that the
 specification does not ask for (power at typical, the hand calculation with
@@ -117,12 +118,12 @@ bench's own trim search.
 =====================================  ==========  ======  =======  =======  =======
 Figure, 2 to 18 GHz                    Limit       tt      ss_hot   ss_cold  ff_cold
 =====================================  ==========  ======  =======  =======  =======
-S21, lowest (dB)                       at least 9  11.53   10.53    10.97    12.08
-S11, highest (dB)                      at most -7  -19.41  -14.51   -15.28   -22.73
-S22, highest (dB)                      at most -7  -9.62   -8.55    -8.64    -10.93
-Group-delay variation (ps)             at most 20  8.79    14.32    14.17    6.34
-Gain flatness, stretch (dB)            within 1    1.07    1.58     1.63     1.15
-S21 against the hand calculation (dB)  within 1    0.64    not run  not run  not run
+S21, lowest (dB)                       at least 9  12.03   10.70    11.26    12.52
+S11, highest (dB)                      at most -7  -20.03  -14.71   -15.57   -23.10
+S22, highest (dB)                      at most -7  -9.65   -8.57    -8.67    -10.96
+Group-delay variation (ps)             at most 20  6.29    12.62    12.38    4.21
+Gain flatness, stretch (dB)            within 1    0.31    0.96     0.91     0.96
+S21 against the hand calculation (dB)  within 1    0.58    not run  not run  not run
 =====================================  ==========  ======  =======  =======  =======
 
 .. figure:: sparam.png
@@ -141,23 +142,24 @@ stability rows.
 ================================================  ===========  =====  ======  =======  =======
 Figure                                            Limit        tt     ss_hot  ss_cold  ff_cold
 ================================================  ===========  =====  ======  =======  =======
-Rollett K, lowest, 0.1 to 40 GHz                  above 1      58.3   51.9    52.1     63.0
-abs(Delta), highest, 0.1 to 40 GHz                below 1      0.289  0.327   0.327    0.246
-Largest intrinsic Vce at the operating point (V)  at most 1.6  1.138  1.140   1.155    1.161
+Rollett K, lowest, 0.1 to 40 GHz                  above 1      43.7   36.6    37.3     50.0
+abs(Delta), highest, 0.1 to 40 GHz                below 1      0.305  0.351   0.355    0.248
+Largest intrinsic Vce at the operating point (V)  at most 1.6  1.138  1.140   1.156    1.162
 ================================================  ===========  =====  ======  =======  =======
 
 Compression
 ~~~~~~~~~~~
 
 From the compression bench on the extracted core: one transient with a 10 GHz
-tone stepped in 1 dB steps from -18 to 2 dBm of available input power.
+tone stepped through -18, -17, -12 and -9 dBm and then in 1 dB steps from -7 to
+2 dBm of available input power.
 
 ===================================================  ===========  =====  ======  =======  =======
 Figure, 10 GHz                                       Limit        tt     ss_hot  ss_cold  ff_cold
 ===================================================  ===========  =====  ======  =======  =======
-Output P1dB (dBm)                                    at least 6   8.07   7.45    8.09     8.44
-Input P1dB, available power (dBm)                    printed      -2.90  -2.20   -2.00    -3.74
-Largest terminal Vce of the RF devices to 6 dBm (V)  at most 2.0  1.855  1.815   1.874    1.926
+Output P1dB (dBm)                                    at least 6   8.33   7.76    8.33     8.59
+Input P1dB, available power (dBm)                    printed      -2.80  -1.91   -1.90    -3.79
+Largest terminal Vce of the RF devices to 6 dBm (V)  at most 2.0  1.869  1.824   1.886    1.941
 ===================================================  ===========  =====  ======  =======  =======
 
 The stretch row asks for an output P1dB of at least 8 dBm.
@@ -180,21 +182,22 @@ from the powerup bench.
 ==============================================  ============  ==============  ==============  ==============  ==============
 Figure                                          Limit         tt              ss_hot          ss_cold         ff_cold
 ==============================================  ============  ==============  ==============  ==============  ==============
-Cell current after calibration (mA)             20.9 to 23.1  21.49 to 22.68  21.54 to 22.65  21.39 to 22.56  21.43 to 22.53
-Cell current at the reset code (mA)             printed       21.75 to 23.29  20.77 to 22.13  21.37 to 22.87  22.52 to 24.14
+Cell current after calibration (mA)             20.9 to 23.1  21.73 to 22.24  21.81 to 22.15  21.84 to 22.18  21.79 to 22.16
+Cell current at the reset code (mA)             printed       21.94 to 23.32  21.01 to 22.22  21.51 to 22.82  22.65 to 24.13
 Calibration time, 50 MHz cycles                 at most 40    27              27              27              27
-Power from every supply, RF off (mW)            at most 125   120.98          not run         not run         not run
-Cells-to-replica ratio, sigma (%)               at most 1.1   1.135           1.075           1.120           1.120
+Power from every supply, RF off (mW)            at most 125   121.01          not run         not run         not run
+Cells-to-replica ratio, sigma (%)               at most 1.1   0.521           0.506           0.502           0.525
 Comparator decision error, sigma (%)            at most 0.5   0.225           0.209           0.217           0.242
-Thin-oxide voltage, power-up and code step (V)  at most 1.65  1.208           1.094           1.175           1.325
+Thin-oxide voltage, power-up and code step (V)  at most 1.65  1.211           1.093           1.176           1.326
 ==============================================  ============  ==============  ==============  ==============  ==============
 
-The cells-to-replica ratio misses the project's own row of 1.1% at tt, ss_cold
-and ff_cold. Three recorded attempts (runs/attempts/replica_tracking-1 to -3)
-show it out of reach with units of one npn13G2 at 1.22 mA, because the cells'
-own 18 units give 0.74%, and the row stands in signoff/pending. The
-specification's row on the calibrated current holds at every sample. The
-comparator and thin-oxide rows judge schematic blocks.
+The cells-to-replica ratio meets the project's own row of 1.1% at every corner.
+With units of one npn13G2 at 1.22 mA it missed that row (three recorded
+attempts, runs/attempts/replica_tracking-1 to -3); every unit is now a cascode
+pair of two half-current devices, which draw their areas apart at a lower
+sensitivity (runs/attempts/replica_tracking-4). Over 300 samples a corner
+(``make review``) its sigma is 0.53 to 0.55%. The comparator and thin-oxide
+rows judge schematic blocks.
 
 .. figure:: calibration.png
 
@@ -217,16 +220,16 @@ transistors' row and the agreement.
 ============================================  ==========  =====  ======  =======  =======
 Figure                                        Limit       tt     ss_hot  ss_cold  ff_cold
 ============================================  ==========  =====  ======  =======  =======
-S21 of the transistors at 10 GHz (dB)         printed     12.01  10.68   11.13    13.23
-S21 of the model at 10 GHz (dB)               printed     12.03  10.70   11.14    13.25
-Model against the transistors at 10 GHz (dB)  within 0.7  0.019  0.014   0.013    0.021
-S21 of the model, lowest 2 to 18 GHz (dB)     at least 9  11.54  10.55   10.99    12.08
-Flatness of the model, 2 to 18 GHz (dB)       printed     1.10   1.60    1.65     1.17
-Group-delay variation of the model (ps)       printed     8.82   14.39   14.24    6.33
-Output P1dB of the model (dBm)                printed     8.61   7.85    8.51     9.09
+S21 of the transistors at 10 GHz (dB)         printed     12.17  10.71   11.27    13.43
+S21 of the model at 10 GHz (dB)               printed     12.20  10.73   11.29    13.46
+Model against the transistors at 10 GHz (dB)  within 0.7  0.028  0.024   0.023    0.030
+S21 of the model, lowest 2 to 18 GHz (dB)     at least 9  12.08  10.73   11.29    12.57
+Flatness of the model, 2 to 18 GHz (dB)       printed     0.28   0.95    0.90     0.94
+Group-delay variation of the model (ps)       printed     6.35   12.74   12.50    4.26
+Output P1dB of the model (dBm)                printed     8.83   8.11    8.71     9.20
 ============================================  ==========  =====  ======  =======  =======
 
-The model's output P1dB lies 0.4 to 0.65 dB above the transistors', because
+The model's output P1dB lies 0.34 to 0.61 dB above the transistors', because
 the one-cell sweep sees a resistive load and no line, so the collector swing
 of the real taps is not in the curve.
 
@@ -240,28 +243,28 @@ peak-to-peak spread.
 ==============================================  ====  ======  =======  =======
 Figure                                          tt    ss_hot  ss_cold  ff_cold
 ==============================================  ====  ======  =======  =======
-Drive, incident NRZ amplitude (mV)              239   255     262      220
-PRBS15, 25 Gb/s: height (mV)                    209   232     267      153
-PRBS15, 25 Gb/s: width (ps)                     8.2   1.5     2.2      1.9
-PRBS15, 25 Gb/s: crossing jitter, p-p (ps)      31.8  38.5    37.8     38.1
-PRBS15, 32 Gb/s: height (mV)                    277   159     192      238
-PRBS15, 32 Gb/s: width (ps)                     4.2   1.6     0.9      1.1
-PRBS15, 32 Gb/s: crossing jitter, p-p (ps)      27.1  29.6    30.4     30.1
-PRBS7, 25 Gb/s: height (mV)                     1225  1117    1252     1225
-PRBS7, 25 Gb/s: width (ps)                      36.3  34.4    34.9     35.9
-PRBS7, 25 Gb/s: crossing jitter, p-p (ps)       3.7   5.6     5.1      4.1
-PRBS7, 32 Gb/s: height (mV)                     1219  1043    1155     1281
-PRBS7, 32 Gb/s: width (ps)                      28.3  27.9    28.3     28.0
-PRBS7, 32 Gb/s: crossing jitter, p-p (ps)       2.9   3.3     3.0      3.3
-Jitter added by the delay ripple, 25 Gb/s (ps)  0.41  0.59    0.52     0.37
-Jitter added by the delay ripple, 32 Gb/s (ps)  0.36  0.11    -0.07    0.70
+Drive, incident NRZ amplitude (mV)              241   262     263      217
+PRBS15, 25 Gb/s: height (mV)                    234   263     307      165
+PRBS15, 25 Gb/s: width (ps)                     4.1   2.3     2.9      4.1
+PRBS15, 25 Gb/s: crossing jitter, p-p (ps)      35.9  37.7    37.1     35.9
+PRBS15, 32 Gb/s: height (mV)                    293   209     254      245
+PRBS15, 32 Gb/s: width (ps)                     4.3   2.4     5.0      2.7
+PRBS15, 32 Gb/s: crossing jitter, p-p (ps)      26.9  28.9    26.3     28.5
+PRBS7, 25 Gb/s: height (mV)                     1350  1284    1419     1326
+PRBS7, 25 Gb/s: width (ps)                      36.2  34.4    34.9     35.6
+PRBS7, 25 Gb/s: crossing jitter, p-p (ps)       3.8   5.6     5.1      4.4
+PRBS7, 32 Gb/s: height (mV)                     1353  1225    1336     1350
+PRBS7, 32 Gb/s: width (ps)                      28.2  27.8    28.1     27.8
+PRBS7, 32 Gb/s: crossing jitter, p-p (ps)       3.0   3.5     3.1      3.4
+Jitter added by the delay ripple, 25 Gb/s (ps)  0.34  0.36    0.29     0.49
+Jitter added by the delay ripple, 32 Gb/s (ps)  0.40  -0.00   -0.23    0.66
 ==============================================  ====  ======  =======  =======
 
 The PRBS15 eyes are nearly closed by baseline wander. The on-chip DC blocks
 (20 pF at the output, 10 pF at the dump), the choke and the series caps put
-the driver's low-frequency corners near 0.1 GHz, with S21 1.5 dB up near
-0.1 to 0.2 GHz and 27 dB down at 32 MHz, and PRBS15's runs of up to 15 equal
-bits move the baseline by tens of percent. The band of the specification
+the driver's low-frequency corners near 0.1 GHz, with S21 4.4 dB above the
+band at 0.1 GHz and 22 dB below it at 32 MHz (the model at tt), and PRBS15's
+runs of up to 15 equal bits move the baseline by tens of percent. The band of the specification
 starts at 2 GHz. A system that must pass long runs needs its DC block and
 choke off chip (a bias tee). The delay ripple's own jitter is the difference
 between the PRBS7 eye and the same eye with the phase's departure from a
@@ -300,7 +303,7 @@ Worst hold slack (ns)           at least 0  0.130
 Layout
 ~~~~~~
 
-The drawn core is ndpa_core: the 18 cascode units with their emitter rppd and
+The drawn core is ndpa_core: the 18 cascode pairs with their emitter rppd and
 peaking cap_cmim, the four series cap_cmim, the feed strings and the local vcas
 caps. It is drawn by layout/ndpa_core.py from the kit's npn13G2 cell and the
 SG13_dev PCells, with every size read from circuits/ndpa_core.spice. Everything
@@ -311,22 +314,22 @@ with the process specification's highest sheet resistances.
 ====================================  =====  =============
 Figure                                Limit  Result
 ====================================  =====  =============
-Size (um)                             none   253.1 x 106.1
+Size (um)                             none   267.8 x 98.2
 DRC errors, kit's KLayout deck        0      0
 LVS, Magic and Netgen                 match  match
-Worst unit's static ground drop (mV)  none   0.654
+Worst half's static ground drop (mV)  none   0.637
 ====================================  =====  =============
 
 ======================================  ===========  ====  ======  =======  =======
 Figure, extracted core                  Limit        tt    ss_hot  ss_cold  ff_cold
 ======================================  ===========  ====  ======  =======  =======
-Cell 1 transconductance at 18 GHz (mS)  at least 80  99.6  92.1    96.9     107.0
+Cell 1 transconductance at 18 GHz (mS)  at least 80  93.3  84.7    90.1     101.9
 ======================================  ===========  ====  ======  =======  =======
 
 .. figure:: ndpa_core.png
 
-   The drawn core, with cell 1 folded into two rows of six at the left, base
-   pins on the bottom edge and collector pins on the top edge.
+   The drawn core, with cell 1 folded into two rows of six pairs at the left,
+   base pins on the bottom edge and collector pins on the top edge.
 
 Touchstone files
 ----------------

@@ -261,9 +261,15 @@ at tt, ss_cold and ff_cold in ``make test`` and passed its 20 minute time-out
 at ss_hot, so the row was not measured. KLU was no faster on this deck (more
 than 17.5 minutes against 17.5 minutes alone at tt), a reltol of 1e-3 took
 15.5 minutes, and 4 ps steps fail the measurement's check of 32 samples a
-period. The sweep now keeps two small-signal steps (-18 and -17 dBm), two on
-the way (-12 and -9 dBm) and the 1 dB steps from -7 to 2 dBm where every
-corner's compression point lies, 14 steps and 86 ns.
+period. The sweep now keeps two small-signal steps (-18 and -17 dBm) and the
+1 dB steps from -7 to 2 dBm where every corner's compression point lies, 12
+steps and 74 ns; at tt and ss_hot it reads the output P1dB of the 21 steps
+within 0.001 dB. Steps of 5 ns read 0.014 dB (a 1 ns window after 4 ns) and
+0.025 to 0.028 dB (a 2 ns window after 3 ns) higher, because the bias network
+has not settled, so the steps stay 6 ns. The whole CI took 28.9 minutes with
+a 14-step sweep, and the calibrate bench, the other large consumer (40
+transients of 93 s at tt), now uses KLU, which takes 51 s with the same
+figures.
 
 No operating point in some mismatch samples
 -------------------------------------------

@@ -185,9 +185,9 @@ from its schematic, and ``signoff run signoff/ndpa_core.toml`` (SIGNOFF PASS).
      - serious
      - The row names the four corners, and the sentences say what the runs
        showed.
-     - replica_tracking of ``signoff run``, 100 samples a corner: 1.135% (tt),
-       1.075% (ss_hot), 1.120% (ss_cold), 1.120% (ff_cold), missed at three
-       corners against 1.1% and pending (see L8).
+     - replica_tracking of ``signoff run``, 100 samples a corner, with the
+       cascode pairs of L8: 0.521% (tt), 0.506% (ss_hot), 0.502% (ss_cold),
+       0.525% (ff_cold), met against 1.1% at every corner.
    * - L2
      - The review decks ran through a script of the project's own, with its
        own copy of the corners, .lib and seed lines.
@@ -215,31 +215,32 @@ from its schematic, and ``signoff run signoff/ndpa_core.toml`` (SIGNOFF PASS).
      - The common-base devices of cells 1 to 3 shared their three nets, so
        the extracted netlist would drop the sparam bench's probes.
      - serious
-     - One mid node a unit (mid1_1 and so on). The layout script also labels
-       every mid, emitter and base net, because identical units otherwise
-       lost their names in the match.
+     - One mid node a unit (mid1_1 and so on), and with the pairs of L8 one a
+       pair, shared by its two common-emitter halves, whose emitters stay
+       apart. The layout script also labels every mid, emitter and base net,
+       because identical units otherwise lost their names in the match.
      - Every sparam row on the extracted core at four corners: S21 at least
-       10.53 dB (ss_hot), S11 at most -14.5 dB, hand calculation 0.64 dB at tt.
+       10.70 dB (ss_hot), S11 at most -14.7 dB, hand calculation 0.58 dB at tt.
    * - L5
      - A 112 um collector rail would put about 16 fF more on c1 than its tap
        can give back.
      - moderate
-     - Cell 1 is two rows of six facing c1, each row with a 60 um rail on
-       TopMetal2. c1 still carries 30.1 fF of wiring, and the cell with its
-       wiring loads c1 with 60 fF at 10 GHz against the pi end's 40 fF, so c1
+     - Cell 1 is two rows of six pairs facing c1, each row with a 69 um rail
+       on TopMetal2 (pair pitch 13.4 um). The cell with its wiring loads c1
+       with 61 fF at 10 GHz (taps bench, tt) against the pi end's 40 fF, so c1
        has no cap of its own (design notes, line taps after extraction).
-     - sparam.s22_max_db: -9.62 dB at tt, -8.55 dB at worst (ss_hot).
+     - sparam.s22_max_db: -9.65 dB at tt, -8.57 dB at worst (ss_hot).
    * - L6
      - A 2 um Metal1 ground rail under cell 1 would drop about 8 mV, which
        calibration cannot remove.
      - serious
      - Ground strapped on Metal1 to Metal4 under every row, fed by a gnd pin
        at each cell's centre (one a row in cell 1), with ptap1 ties along it.
-     - ``make layout`` prints the worst drop: 0.654 mV under xre1_12, from a
+     - ``make layout`` prints the worst drop: 0.637 mV under xre1_24, from a
        1 um resistor grid of the drawn strap on Metal1 to Metal4 with the
        process specification's largest sheet resistances (135 mohm/sq on
-       Metal1, 103 mohm/sq on Metal2 to Metal4) and 20 ohm a via, 1.22 mA
-       into every unit's resistor foot and the Metal4 under every gnd pin
+       Metal1, 103 mohm/sq on Metal2 to Metal4) and 20 ohm a via, 0.61 mA
+       into every half's resistor foot and the Metal4 under every gnd pin
        held at 0 V. Metal5 is left out, which can only raise the figure.
    * - L7
      - One vcas cap for all common-base bases leaves rail inductance to the
@@ -255,12 +256,14 @@ from its schematic, and ``signoff run signoff/ndpa_core.toml`` (SIGNOFF PASS).
      - 100 samples know a sigma to about 0.075%, and the extracted core draws
        new samples, so a ratio near 1.05% misses 1.1% at some corner.
      - serious
-     - Designed toward 0.95%: the emitter rppd went to 85 ohm and the
-       replica to 18 units (three recorded attempts,
-       runs/attempts/replica_tracking-1 to -3). The target was not reached.
-     - 300 samples at tt on the schematic: 1.050% (1.028% at ff_cold). The
-       extracted core's draws missed 1.1% at three corners (L1). The row
-       stays pending. The remaining lever is the unit itself.
+     - Designed toward 0.95%. RE and the replica's size fell short (three
+       recorded attempts, runs/attempts/replica_tracking-1 to -3, 1.050% over
+       300 samples at tt). Every unit is now a cascode pair: two
+       common-emitter halves of 0.61 mA with their own 170 ohm rppd under one
+       common-base device, in the cells, the replica and the bias diode
+       (runs/attempts/replica_tracking-4).
+     - ``make review`` mismatch, 300 samples a corner on the extracted core:
+       0.546% (tt), 0.529% (ss_hot), 0.527% (ss_cold), 0.551% (ff_cold).
 
 Crossed corners
 ---------------

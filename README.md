@@ -21,42 +21,42 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The core (ndpa_core: the 18 cascode pairs with their emitter rppd and peaking caps, the series caps, the feed strings and the local vcas caps) is drawn, and every figure below that involves it is simulated on its extracted netlist (capacitance only). The lines, the choke, the bias, the DAC, the replica and the comparator stay schematic, as the plan has it. The figures are from `signoff run signoff/beitaperdriver.toml` as `bash .ci/run` runs it (through `make test`) in a clean clone of commit 81da770, at the four locked corners (tt, ss_hot, ss_cold and ff_cold), and they are read from that run's build/signoff/beitaperdriver/spec/table.md and values.csv, and for the model's own figures from its run logs (spec/model/CORNER/command.log). That table reads "met on the schematic" for every row that simulates a circuit, because signoff marks a row schematic when any block of its bench has no layout; the run's netlist of ndpa_core is the extracted one (signoff/pending, extracted_status). `make typical` repeats the tt column of the main benches alone.
+The core (ndpa_core: the 18 cascode pairs with their emitter rppd and peaking caps, the series caps, the feed strings and the local vcas caps) is drawn, and every figure below that involves it is simulated on its extracted netlist (capacitance only). The lines, the choke, the bias, the DAC, the replica and the comparator stay schematic, as the plan has it. The figures are from `signoff run signoff/beitaperdriver.toml` as `bash .ci/run` runs it (through `make test`) in a clean clone of commit f09d170, at the four locked corners (tt, ss_hot, ss_cold and ff_cold), and they are read from that run's build/signoff/beitaperdriver/spec/table.md and values.csv, and for the model's own figures from its run logs (spec/model/CORNER/command.log). That table reads "met on the schematic" for every row that simulates a circuit, because signoff marks a row schematic when any block of its bench has no layout; the run's netlist of ndpa_core is the extracted one (signoff/pending, extracted_status). `make typical` repeats the tt column of the main benches alone.
 
 | Figure | Source | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| S21, lowest 2 to 18 GHz | extracted core | at least 9 dB | 11.53 dB | 10.53 dB (ss_hot) |
-| S11, highest 2 to 18 GHz | extracted core | at most -7 dB | -19.4 dB | -14.5 dB (ss_hot) |
-| S22, highest 2 to 18 GHz | extracted core | at most -7 dB | -9.62 dB | -8.55 dB (ss_hot) |
-| Group-delay variation 2 to 18 GHz | extracted core | at most 20 ps | 8.8 ps | 14.3 ps (ss_hot) |
-| Rollett K, lowest 0.1 to 40 GHz | extracted core | above 1 | 58.3 | 51.9 (ss_hot) |
-| abs(Delta), highest 0.1 to 40 GHz | extracted core | below 1 | 0.29 | 0.33 (ss_cold) |
-| S21 against the hand calculation | extracted core | within 1 dB | 0.64 dB | tt only |
-| Output P1dB at 10 GHz | extracted core | at least 6 dBm | 8.07 dBm | 7.45 dBm (ss_hot) |
-| Cell current after calibration, 10 mismatch samples a corner | extracted core | 20.9 to 23.1 mA | 21.49 to 22.68 mA | 21.39 to 22.68 mA over all 40 samples |
-| Cell current at the reset code (spread, no limit) | extracted core | printed | 21.75 to 23.29 mA | 20.77 (ss_hot) to 24.14 mA (ff_cold) |
+| S21, lowest 2 to 18 GHz | extracted core | at least 9 dB | 12.03 dB | 10.70 dB (ss_hot) |
+| S11, highest 2 to 18 GHz | extracted core | at most -7 dB | -20.0 dB | -14.7 dB (ss_hot) |
+| S22, highest 2 to 18 GHz | extracted core | at most -7 dB | -9.65 dB | -8.57 dB (ss_hot) |
+| Group-delay variation 2 to 18 GHz | extracted core | at most 20 ps | 6.3 ps | 12.6 ps (ss_hot) |
+| Rollett K, lowest 0.1 to 40 GHz | extracted core | above 1 | 43.7 | 36.6 (ss_hot) |
+| abs(Delta), highest 0.1 to 40 GHz | extracted core | below 1 | 0.31 | 0.36 (ss_cold) |
+| S21 against the hand calculation | extracted core | within 1 dB | 0.58 dB | tt only |
+| Output P1dB at 10 GHz | extracted core | at least 6 dBm | 8.33 dBm | 7.76 dBm (ss_hot) |
+| Cell current after calibration, 10 mismatch samples a corner | extracted core | 20.9 to 23.1 mA | 21.73 to 22.24 mA | 21.73 to 22.24 mA over all 40 samples |
+| Cell current at the reset code (spread, no limit) | extracted core | printed | 21.94 to 23.32 mA | 21.01 (ss_hot) to 24.13 mA (ff_cold) |
 | Calibration cycles of 50 MHz | extracted core | at most 40 | 27 | 27 |
-| Power, RF off | extracted core | at most 125 mW | 120.98 mW | tt only |
-| Model S21 against the transistors at 10 GHz | model and extracted core | within 0.7 dB | 0.019 dB | 0.021 dB (ff_cold) |
+| Power, RF off | extracted core | at most 125 mW | 121.01 mW | tt only |
+| Model S21 against the transistors at 10 GHz | model and extracted core | within 0.7 dB | 0.028 dB | 0.030 dB (ff_cold) |
 | Failed checks of the controller's testbench | RTL | 0 | 0 | no corner |
 | Outputs unknown after reset | RTL | 0 | 0 | no corner |
 | Routing violations of the stock OpenROAD flow | layout of bias_cal | 0 | 0 | no corner |
 | Worst setup and hold slack, slow and fast, 5% derate | layout of bias_cal | at least 0 ns | 7.815 and 0.130 ns | no corner |
-| Gain flatness (stretch) | extracted core | within 1 dB | 1.07 dB | 1.63 dB (ss_cold) |
-| Output P1dB (stretch) | extracted core | at least 8 dBm | 8.07 dBm | 7.45 dBm (ss_hot) |
+| Gain flatness (stretch) | extracted core | within 1 dB | 0.31 dB | 0.96 dB (ff_cold) |
+| Output P1dB (stretch) | extracted core | at least 8 dBm | 8.33 dBm | 7.76 dBm (ss_hot), missed |
 
 The project's own rows, from the same run at the four corners:
 
 | Figure | Source | Limit | Result |
 |---|---|---|---|
-| Largest intrinsic Vce of every npn13G2 at the operating point | extracted core | at most 1.6 V | 1.161 V (ff_cold) |
-| Largest terminal Vce of the RF devices up to 6 dBm out | extracted core | at most 2.0 V | 1.926 V (ff_cold) |
-| Largest voltage across a thin-oxide MOS from power-up through a code step | schematic | at most 1.65 V | 1.325 V (ff_cold) |
+| Largest intrinsic Vce of every npn13G2 at the operating point | extracted core | at most 1.6 V | 1.162 V (ff_cold) |
+| Largest terminal Vce of the RF devices up to 6 dBm out | extracted core | at most 2.0 V | 1.941 V (ff_cold) |
+| Largest voltage across a thin-oxide MOS from power-up through a code step | schematic | at most 1.65 V | 1.326 V (ff_cold) |
 | Sigma of the comparator's decision error, 100 mismatch samples a corner | schematic | at most 0.5% | 0.242% (ff_cold) |
-| Model S21, lowest 2 to 18 GHz | model | at least 9 dB | 10.55 dB (ss_hot) |
-| Sigma of the cells-to-replica ratio, 100 mismatch samples a corner | extracted core | at most 1.1% | 1.135% (tt), missed at three corners, pending |
+| Model S21, lowest 2 to 18 GHz | model | at least 9 dB | 10.73 dB (ss_hot) |
+| Sigma of the cells-to-replica ratio, 100 mismatch samples a corner | extracted core | at most 1.1% | 0.525% (ff_cold) |
 
-The replica's tracking misses its row on the extracted core's draws (1.075 to 1.135%). Three recorded attempts (runs/attempts/replica_tracking-1 to -3) show it out of reach with units of one npn13G2 at 1.22 mA: the cells' own 18 units give 0.74% and the replica's as much, and neither RE nor more replica units fit the gain and power limits. The calibrated cell current, which the specification limits, stays within 21.39 to 22.68 mA. This row stands with its reason in signoff/pending, which CI prints.
+The replica's tracking missed its row with units of one npn13G2 at 1.22 mA (1.075 to 1.135%, three recorded attempts in runs/attempts/replica_tracking-1 to -3), because each unit's current followed its drawn area with a slope of about 0.31 near high injection. Every unit is now a cascode pair of two half-current devices, which draw their areas apart at a lower slope (runs/attempts/replica_tracking-4), and the ratio's sigma is 0.50 to 0.53% over 100 samples and 0.53 to 0.55% over 300 samples a corner (`make review`, doc/review_runs.md).
 
 ![S-parameters and group delay at the four corners](doc/sparam.png)
 
@@ -64,15 +64,15 @@ S-parameters (S21 solid, S11 dotted, S22 dashed) and group delay of the sparam b
 
 ## Model
 
-model/ndpa.py holds the hand calculation and the model in one set of equations: the lines as ABCD sections with the Q 15 inductor, each cell as a two-port admittance (input, transfer, reverse and output) at its taps, the 80 fF pad, and a memoryless compression curve. The model bench (benches/driver_model.py, a command bench) takes every parameter from block simulations at the corner being judged: each line element alone at 10 GHz, the four cells' admittances on the extracted core at the calibrated bias (trim search as the controller makes it, then .sp from 1 MHz to 100 GHz), and a 10 GHz drive sweep of cell 4 into its 600 ohm share of the taper. It also simulates the whole driver's S21 at 10 GHz and compares. In the run above, the model's S21 at 10 GHz is within 0.013 to 0.021 dB of the transistors', its lowest S21 from 2 to 18 GHz is 10.55 to 12.08 dB (transistors 10.53 to 12.08 dB), its group-delay variation 6.3 to 14.4 ps (transistors 6.3 to 14.3 ps), and its output P1dB 7.85 to 9.09 dBm, 0.4 to 0.65 dB above the transistors', because the one-cell curve sees a resistive load and no line.
+model/ndpa.py holds the hand calculation and the model in one set of equations: the lines as ABCD sections with the Q 15 inductor, each cell as a two-port admittance (input, transfer, reverse and output) at its taps, the 80 fF pad, and a memoryless compression curve. The model bench (benches/driver_model.py, a command bench) takes every parameter from block simulations at the corner being judged: each line element alone at 10 GHz, the four cells' admittances on the extracted core at the calibrated bias (trim search as the controller makes it, then .sp from 1 MHz to 100 GHz), and a 10 GHz drive sweep of cell 4 into its 600 ohm share of the taper. It also simulates the whole driver's S21 at 10 GHz and compares. In the run above, the model's S21 at 10 GHz is within 0.023 to 0.030 dB of the transistors', its lowest S21 from 2 to 18 GHz is 10.73 to 12.57 dB (transistors 10.70 to 12.52 dB), its group-delay variation 4.3 to 12.7 ps (transistors 4.2 to 12.6 ps), and its output P1dB 8.11 to 9.20 dBm, 0.34 to 0.61 dB above the transistors', because the one-cell curve sees a resistive load and no line.
 
-`make eye` drives one period of PRBS15 (and PRBS7) at 25 and 32 Gb/s through the model at the four corners, with 10 ps edges and the drive of a tone at the model's input P1dB, and writes an eye plot into each run folder. The datasheet gives its figures from the run on commit 8440199. The PRBS15 eyes are nearly closed by baseline wander, because the on-chip DC blocks, choke and series caps put the driver's low-frequency corners near 0.1 GHz. PRBS7 eyes are open (1.04 to 1.28 V high, 27.9 to 36.3 ps wide), and the group-delay ripple adds at most 0.70 ps of jitter there. A system that must pass long runs needs its DC block and choke off chip.
+`make eye` drives one period of PRBS15 (and PRBS7) at 25 and 32 Gb/s through the model at the four corners, with 10 ps edges and the drive of a tone at the model's input P1dB, and writes an eye plot into each run folder. The datasheet gives its figures from the run on commit f09d170. The PRBS15 eyes are nearly closed by baseline wander (165 to 307 mV high, 2.3 to 5.0 ps wide), because the on-chip DC blocks, choke and series caps put the driver's low-frequency corners near 0.1 GHz. PRBS7 eyes are open (1.23 to 1.42 V high, 27.8 to 36.2 ps wide), and the group-delay ripple adds at most 0.66 ps of jitter there. A system that must pass long runs needs its DC block and choke off chip.
 
 ## Layout
 
 ![The drawn core](doc/ndpa_core.png)
 
-ndpa_core is 253.1 by 106.1 um, drawn by layout/ndpa_core.py from the kit's npn13G2 cell and the SG13_dev PCells (cmim, rppd, ptap1), with every size read from circuits/ndpa_core.spice. The cells sit in line order, cell 1 folded into two rows of six facing c1, base pins on the bottom edge and collector pins on the top edge. Ground is strapped on Metal1 to Metal4 and fed at each cell's centre, and the worst unit's static ground drop is 0.654 mV (computed by the script from the drawn strap). `signoff run signoff/ndpa_core.toml` ends SIGNOFF PASS: DRC finds nothing, LVS matches, and the core's own row (cell 1's transconductance at 18 GHz, at least 80 mS) reads 92.1 mS at worst (ss_hot) on the extracted core. The plot is drawn by `python3 doc/layout_plot.py` after `make layout`.
+ndpa_core is 267.8 by 98.2 um, drawn by layout/ndpa_core.py from the kit's npn13G2 cell and the SG13_dev PCells (cmim, rppd, ptap1), with every size read from circuits/ndpa_core.spice. The cells sit in line order, every pair a column of two mirrored halves under their common-base device, cell 1 folded into two rows of six pairs facing c1, base pins on the bottom edge and collector pins on the top edge. Ground is strapped on Metal1 to Metal4 and fed at each cell's centre, and the worst half's static ground drop is 0.637 mV (computed by the script from the drawn strap). `signoff run signoff/ndpa_core.toml` ends SIGNOFF PASS: DRC finds nothing, LVS matches, and the core's own row (cell 1's transconductance at 18 GHz, at least 80 mS) reads 84.7 mS at worst (ss_hot) on the extracted core, in the same clean-clone run. The plot is drawn by `python3 doc/layout_plot.py` after `make layout`.
 
 ## Sign-off
 
@@ -89,7 +89,7 @@ Each includes its locked limits file (the specification's corners and rows, kept
 |---|---|
 | cell 1's series cap drawn a decade small, with the layout rebuilt from the patched schematic | hand_calculation |
 | a missing via in cell 1's base riser | LVS of ndpa_core |
-| the base line's dump rppd drawn ten times too long (about 500 ohm) | the model's S21 (model_gain), which falls to 3.5 to 7.1 dB |
+| the base line's dump rppd drawn ten times too long (about 500 ohm) | the model's S21 (model_gain), which falls to 3.7 to 7.4 dB |
 | the controller taking cmp with the wrong sign | the controller's testbench (logic_bench) |
 
 ## Use

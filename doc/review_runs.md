@@ -1,6 +1,6 @@
 # Bias chain review runs
 
-The bias chain sets the cells' 22 mA from the bench's 100 uA. The DAC mirrors iref into binary-weighted sinks and folds their sum through an HV PMOS mirror (1 to 8) into the bias diode, two units exactly like a cell unit with a 30 kohm feed. vbias drives the four cells and a replica of as many units (18), whose collector current the comparator weighs against 200 uA from nref through a matched rppd ratio. V_CAS is a divider from vcc_pa. This note describes the design-review benches and keeps their results. The current results come from `make review` on the circuits as they stand (85 ohm emitter rppd, 18 replica units, the second comparator, one mid node a unit and a local vcas cap beside each cell), on the schematic. The earlier results were taken through the former review script on earlier circuits, and each section says which.
+The bias chain sets the cells' 22 mA from the bench's 100 uA. The DAC mirrors iref into binary-weighted sinks and folds their sum through an HV PMOS mirror (1 to 8) into the bias diode, two pairs exactly like a cell's pair with a 30 kohm feed. vbias drives the four cells and a replica of as many pairs (18), whose collector current the comparator weighs against 200 uA from nref through a matched rppd ratio. V_CAS is a divider from vcc_pa. This note describes the design-review benches and keeps their results. The current results come from `make review` on the circuits as they stand (cascode pairs of two 0.61 mA halves with 170 ohm emitter rppd, an 18-pair replica, the second comparator, one mid node a pair and a local vcas cap beside each cell), on the extracted core. The results with single units of 1.22 mA follow them, and the earlier results were taken through the former review script on earlier circuits; each section says which.
 
 ## Blocks
 
@@ -41,13 +41,91 @@ By default the core is simulated from its extraction, as in CI, and `make review
 | comparator | benches/comparator.sp, post comparator_post.py | 300 samples, four corners | error_pct (its CI row takes 100 samples) |
 | mismatch | benches/mismatch.sp | 300 samples, four corners | ratio_pct (its CI row takes 100 samples) |
 
-- code_sweep, power and settling simulate the whole driver with the code pins through 50 ohm and the RF ports at rest. At an operating point the cells and the replica are summed at their common-base collectors, because the choke's branch current can break KCL by mA after gmin stepping. The decks list the 18 replica units by name, so a replica of another size needs those lists changed. The power transient takes the cells at the choke, and settling follows the drop across the sense resistors. The former decks used a chain of their own, with the base line reduced to its 50 ohm dumps and ammeters at c1 to c4.
+- code_sweep, power and settling simulate the whole driver with the code pins through 50 ohm and the RF ports at rest. At an operating point the cells and the replica are summed at their common-base collectors, because the choke's branch current can break KCL by mA after gmin stepping. The decks list the replica's 18 common-base devices and 36 halves by name, so a replica of another size needs those lists changed. The power transient takes the cells at the choke, and settling follows the drop across the sense resistors. The former decks used a chain of their own, with the base line reduced to its 50 ohm dumps and ammeters at c1 to c4.
 - comparator_check, comparator_speed and the comparator bench drive rep with a bench current and take nref from the DAC's reference diode, with every bit off and the DAC output held at 1.1 V. comparator_speed steps around the comparator's own DC decision point, which it finds first.
-- one_cell sets vbias by a DC search for 14.667 mA in cell 1 and takes V_CAS from the bias block's divider, so the core's local vcas caps act as in the driver. It reads Vce from each unit's own mid node.
+- one_cell sets vbias by a DC search for 14.667 mA in cell 1 and takes V_CAS from the bias block's divider, so the core's local vcas caps act as in the driver. It reads Vce from each pair's own mid node.
 - vcas_rail writes a copy of circuits/ndpa_core.spice (subcircuit ndpa_core_rail) in which the vcas devices of cells 2 to 4 sit on nodes of their own, each reached from the core's vcas pin through 0.15 nH, and runs a copy of benches/sparam.sp on it with 10 MHz steps. The rail's resonance with the local caps is narrow and the sparam bench's 0.1 GHz steps can step over it.
 - The former item parts (rppd alone or npn13G2 alone mismatched) has no counterpart, because a signoff sample draws the mismatch of every part.
 
 ## Current results
+
+From `make review REVIEW_JOBS=4` on the tree of commit 048979a (cascode pairs, 25 fF peaking caps, the core extracted), every bench at tt, ss_hot, ss_cold and ff_cold unless stated; the later commits change only comments in these decks. The mismatch bench was run again with `signoff sim signoff/beitaperdriver.toml mismatch --samples 300 -j 7` on the deck of commit f09d170, because two ss_hot samples of the first run found no operating point (design notes).
+
+### Code sweep
+
+| Corner | Cells at code 0 / 63 | Step | 22 mA at code | cmp flips at | vbias there | PMOS Vds - Vdsat there / at code 63 |
+|---|---|---|---|---|---|---|
+| tt | 18.30 / 27.10 mA | 0.634 to 0.636 % | 26.5 | 26.5 | 1.061 V | 1.200 / 1.115 V |
+| ss_hot | 17.47 / 25.92 mA | 0.610 to 0.611 % | 33.8 | 33.5 | 1.224 V | 0.878 / 0.764 V |
+| ss_cold | 17.89 / 26.61 mA | 0.628 to 0.632 % | 29.8 | 29.5 | 1.161 V | 0.984 / 0.889 V |
+| ff_cold | 18.97 / 27.93 mA | 0.645 to 0.649 % | 21.3 | 21.5 | 0.997 V | 1.406 / 1.335 V |
+
+Every corner is monotonic. At the code below the flip the cells carry 21.89 to 21.96 mA and the replica 21.90 to 21.96 mA. ff_cold sits 10.5 codes below mid-scale (9.5 with single units).
+
+Largest terminal Vce of the bias chain's npn13G2 at the code below the flip, and over codes 0 to 63:
+
+| Corner | Bias diode | Replica common-emitter | Replica common-base | Worst over codes 0 to 63 |
+|---|---|---|---|---|
+| tt | 0.957 V | 1.095 V | 1.052 V | 0.997, 1.131, 1.075 V |
+| ss_hot | 1.110 V | 0.935 V | 1.050 V | 1.186, 1.002, 1.061 V |
+| ss_cold | 1.049 V | 0.920 V | 1.070 V | 1.101, 0.969, 1.092 V |
+| ff_cold | 0.904 V | 1.229 V | 1.078 V | 0.927, 1.251, 1.099 V |
+
+### V_CAS and settling
+
+| Corner | vcc_pa - vcas at the flip (codes 0 to 63) | No base current | 0.3 V at, pushed in | 0.5 V at, drawn | Error 60 / 100 ns after 31 to 32 | After 32 to 31 |
+|---|---|---|---|---|---|---|
+| tt | 0.414 V (0.406 to 0.428) | 0.375 V | 147 uA | 245 uA | +0.088 / +0.023 LSB | +0.086 / +0.022 LSB |
+| ss_hot | 0.465 V (0.436 to 0.495) | 0.355 V | 98 uA | 256 uA | +0.117 / +0.028 LSB | +0.115 / +0.027 LSB |
+| ss_cold | 0.417 V (0.402 to 0.437) | 0.356 V | 100 uA | 258 uA | +0.086 / +0.022 LSB | +0.084 / +0.021 LSB |
+| ff_cold | 0.410 V (0.407 to 0.416) | 0.395 V | 207 uA | 229 uA | +0.079 / +0.021 LSB | +0.078 / +0.021 LSB |
+
+The step itself is 0.61 to 0.63% of the replica current, and nref moves by less than 0.01 mV after it.
+
+### Power at tt
+
+After the trim search (code 26, cells 21.932 mA, replica 21.932 mA, 2.505 mA into vbias), from a transient:
+
+| Supply | Power | Of which |
+|---|---|---|
+| vcc | 64.41 mW | replica 54.83, bias diode feed 6.26, DAC sinks, comparator and the 100 uA reference 3.32 |
+| vcc_pa | 56.56 mW | cells 54.83, V_CAS divider 1.73 |
+| vddd | 47.5 uW | |
+| total | 121.01 mW | |
+
+### Comparator
+
+The comparator and its reference are as before, and comparator_check and comparator_speed read the same figures to the digits given with single units: flips within +0.004 to +0.026% of the target, gain to out1 1019 to 1103, falling delays to vddd/2 of 19.4 to 22.0 ns and rising delays of 21.9 to 25.6 ns, 707 to 720 uA from vcc. Decision error under mismatch (comparator bench, 300 samples a corner): sigma 0.228% (tt), 0.214% (ss_hot), 0.219% (ss_cold), 0.243% (ff_cold), against 0.5%.
+
+### Mismatch
+
+Cells-to-replica ratio at the reset code (mismatch bench, 300 samples a corner, every part mismatched, seeds 1 to 300). The mean and the worst samples were read from the runs' logs:
+
+| Corner | Ratio mean | Sigma, 300 samples | Sigma, samples 1 to 100 | Worst |
+|---|---|---|---|---|
+| tt | 100.00 % | 0.546 % | 0.521 % | -1.49 / +1.41 % |
+| ss_hot | 99.95 % | 0.529 % | 0.506 % | -1.45 / +1.36 % |
+| ss_cold | 99.97 % | 0.527 % | 0.502 % | -1.45 / +1.32 % |
+| ff_cold | 100.03 % | 0.551 % | 0.525 % | -1.48 / +1.55 % |
+
+The first 100 samples are those of the CI row replica_tracking. Over 300 samples the sigma is 0.527 to 0.551%, under the 0.95% that case L8 asks the design for.
+
+### Cell 1 alone
+
+| Corner | vbias | vcc - vcas | Divider at 2 / 10 / 18 GHz (0.1 GHz) | Pair transconductance at 2 / 10 / 18 GHz | Delay at 2 / 18 GHz | Largest Vce, common-emitter / common-base |
+|---|---|---|---|---|---|---|
+| tt | 1.062 V | 0.395 V | 0.884 / 0.883 / 0.880 (0.809) | 7.02 / 7.27 / 7.78 mS | 0.66 / -0.12 ps | 1.116 / 1.280 V |
+| ss_hot | 1.225 V | 0.411 V | 0.882 / 0.881 / 0.876 (0.755) | 6.18 / 6.47 / 7.06 mS | 1.45 / 0.54 ps | 0.991 / 1.269 V |
+| ss_cold | 1.163 V | 0.387 V | 0.888 / 0.887 / 0.883 (0.813) | 6.54 / 6.86 / 7.51 mS | 0.36 / 0.08 ps | 0.952 / 1.309 V |
+| ff_cold | 0.998 V | 0.403 V | 0.883 / 0.882 / 0.880 (0.818) | 7.88 / 8.08 / 8.50 mS | 0.55 / -0.47 ps | 1.238 / 1.292 V |
+
+Every pair runs at 1.222 mA. The divider is lower than with single units (0.88 against 0.94 to 0.95), because the halves' junctions raise the cell's input capacitance, and the pair's transconductance is 5 to 8% higher at 2 GHz. vcas moves by 0.9 to 1.0% of the b1 swing at 18 GHz, and mid1_1 by 0.42 to 0.51 of it.
+
+### Line taps and V_CAS rail
+
+The taps bench reads cell 1 and its wiring at 141.3 fF on b1 and 61.3 fF on c1 at tt (128.6 to 157.9 fF and 57.6 to 65.4 fF over the corners); the base taps are balanced on the tt figures. vcas_rail, with 0.15 nH between the core's vcas pin and each of cells 2 to 4 and the 20 ohm damping under each far cap, gives K of at least 32.8 (tt), 29.1 (ss_hot), 28.8 (ss_cold) and 35.2 (ff_cold), and abs(Delta) of at most 0.32, from 0.1 to 40 GHz in 10 MHz steps.
+
+## Results with single units
 
 From one `make review REVIEW_FLAGS=--schematic` on the circuits with the 85 ohm emitter rppd, the 18-unit replica and the 110 to 1 sense ratio, every bench at tt, ss_hot, ss_cold and ff_cold unless stated. The core is the schematic, because the drawn core's GDS in build/ still had the 70 ohm emitters at the time. The whole run took 40 minutes on two cores, most of it the 2400 mismatch samples.
 
