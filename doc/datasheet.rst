@@ -97,7 +97,7 @@ Results
 The transistor, model-agreement, controller and flow figures are from
 ``signoff run signoff/beitaperdriver.toml`` and the layout figures from
 ``signoff run signoff/ndpa_core.toml``, both as ``bash .ci/run`` runs them in
-a clean clone of commit f09d170, read from their spec/table.md and
+a clean clone of commit 20ae2d8, read from their spec/table.md and
 spec/values.csv, and for the model's own figures from the model bench's logs
 (spec/model/CORNER/command.log). In that run ndpa_core is simulated from its
 extracted layout (capacitance only), and the lines, choke, bias, DAC, replica
@@ -159,7 +159,7 @@ Figure, 10 GHz                                       Limit        tt     ss_hot 
 ===================================================  ===========  =====  ======  =======  =======
 Output P1dB (dBm)                                    at least 6   8.33   7.76    8.33     8.59
 Input P1dB, available power (dBm)                    printed      -2.80  -1.91   -1.90    -3.79
-Largest terminal Vce of the RF devices to 6 dBm (V)  at most 2.0  1.869  1.824   1.886    1.941
+Largest terminal Vce of the RF devices to 6 dBm (V)  at most 2.0  1.870  1.823   1.885    1.920
 ===================================================  ===========  =====  ======  =======  =======
 
 The stretch row asks for an output P1dB of at least 8 dBm.

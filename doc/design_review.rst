@@ -271,10 +271,11 @@ Crossed corners
 Each block's shortest bench was run once at four crossings of the
 specification's ranges that the locked corners leave out. The corners are in
 benches/crossed.toml, which includes signoff/beitaperdriver.toml, and ``make
-crossed`` runs them with ``signoff sim`` and two mismatch samples. The core is
-taken from its extraction. The sparam runs had the damping resistors of L7 in
-the core, and the compression and bias runs were made just before they were
-drawn (they carry no DC current).
+crossed`` runs them with ``signoff sim`` and two mismatch samples besides the
+nominal run. The core is taken from its extraction. The figures below are
+from ``make crossed`` on commit 20ae2d8 (cascode pairs, 12-step compression
+sweep), nominal runs unless stated; the comparator error is the range over the
+two samples.
 
 .. list-table::
    :header-rows: 1
@@ -287,31 +288,39 @@ drawn (they carry no DC current).
      - Comparator error, thin oxide
    * - ss_cold_high
      - ss, 2.625 V, 0 C, wcs
-     - 10.97 dB, -15.5 dB, -8.64 dB, 52.9
-     - 8.06 dBm
-     - 22.01 to 22.23 mA, 27, 127.6 to 128.1 mW
-     - 0.16 to 0.29%, 1.166 V
+     - 11.28 dB, -15.8 dB, -8.67 dB, 37.8
+     - 8.35 dBm
+     - 22.05 to 22.22 mA, 27, 127.1 mW
+     - 0.16 to 0.29%, 1.167 V
    * - ff_hot_low
      - ff, 2.375 V, 85 C, bcs
-     - 11.57 dB, -22.3 dB, -10.82 dB, 64.3
-     - 7.84 dBm
-     - 21.99 to 22.01 mA, 27, 114.7 to 115.2 mW
+     - 11.84 dB, -22.5 dB, -10.85 dB, 49.9
+     - 8.09 dBm
+     - 22.09 to 22.15 mA, 27, 114.7 mW
      - 0.22 to 0.29%, 1.325 V
    * - ss_hot_bcs
      - ss, 2.375 V, 85 C, bcs passives, wcs HBT
-     - 10.40 dB, -19.7 dB, -10.83 dB, 61.4
-     - 6.94 dBm
-     - 22.10 to 22.23 mA, 27, 116.4 to 116.5 mW
-     - 0.22 to 0.27%, 1.097 V
+     - no operating point (see below)
+     - 7.26 dBm
+     - 22.06 to 22.11 mA, 27, 115.8 mW
+     - 0.22 to 0.27%, 1.095 V
    * - ff_cold_wcs
      - ff, 2.625 V, 0 C, wcs passives, bcs HBT
-     - 12.19 dB, -16.9 dB, -8.63 dB, 52.1
-     - 8.91 dBm
-     - 22.02 to 22.07 mA, 27, 126.9 to 127.2 mW
-     - 0.15 to 0.30%, 1.325 V
+     - 12.15 dB, -18.3 dB, -8.65 dB, 44.9
+     - 9.09 dBm
+     - 22.11 to 22.14 mA, 27, 126.9 mW
+     - 0.15 to 0.30%, 1.326 V
 
-No block stopped working and no binding row was missed at the crossings. The
-lowest OP1dB is 6.94 dBm at ss_hot_bcs and the lowest S21 10.40 dB there. The
-power at 2.625 V reaches 128.1 mW, which the specification does not limit (it
-states power at typical, where it is 120.98 mW). The gain flatness stretch
-row reads up to 1.97 dB (ff_cold_wcs).
+What failed: the sparam bench found no operating point at ss_hot_bcs. Its
+trim search stopped on the first ``op`` with 'timestep too small' on a
+common-emitter half (xce1_16), as some ss_hot mismatch samples did before the
+mismatch deck started from gmin stepping (design notes). Starting from gmin
+stepping did not help here (the transient operating point ran past 10
+minutes), so the case is listed, not mended. The compression bench's first
+mismatch sample at ss_hot_bcs passed its 20 minute time-out while the CI run
+of the same commit shared the machine, and its second sample gave 7.31 dBm.
+No other block stopped working, and no binding row was missed where it was
+measured. The lowest OP1dB is 7.26 dBm at ss_hot_bcs, where the stretch row
+(8 dBm) is missed. The power at 2.625 V reaches 127.1 mW, which the
+specification does not limit (it states power at typical, where it is
+121.01 mW). The gain flatness stretch row reads up to 1.01 dB (ff_hot_low).

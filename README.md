@@ -21,7 +21,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The core (ndpa_core: the 18 cascode pairs with their emitter rppd and peaking caps, the series caps, the feed strings and the local vcas caps) is drawn, and every figure below that involves it is simulated on its extracted netlist (capacitance only). The lines, the choke, the bias, the DAC, the replica and the comparator stay schematic, as the plan has it. The figures are from `signoff run signoff/beitaperdriver.toml` as `bash .ci/run` runs it (through `make test`) in a clean clone of commit f09d170, at the four locked corners (tt, ss_hot, ss_cold and ff_cold), and they are read from that run's build/signoff/beitaperdriver/spec/table.md and values.csv, and for the model's own figures from its run logs (spec/model/CORNER/command.log). That table reads "met on the schematic" for every row that simulates a circuit, because signoff marks a row schematic when any block of its bench has no layout; the run's netlist of ndpa_core is the extracted one (signoff/pending, extracted_status). `make typical` repeats the tt column of the main benches alone.
+The core (ndpa_core: the 18 cascode pairs with their emitter rppd and peaking caps, the series caps, the feed strings and the local vcas caps) is drawn, and every figure below that involves it is simulated on its extracted netlist (capacitance only). The lines, the choke, the bias, the DAC, the replica and the comparator stay schematic, as the plan has it. The figures are from `signoff run signoff/beitaperdriver.toml` as `bash .ci/run` runs it (through `make test`) in a clean clone of commit 20ae2d8, at the four locked corners (tt, ss_hot, ss_cold and ff_cold), and they are read from that run's build/signoff/beitaperdriver/spec/table.md and values.csv, and for the model's own figures from its run logs (spec/model/CORNER/command.log). That table reads "met on the schematic" for every row that simulates a circuit, because signoff marks a row schematic when any block of its bench has no layout; the run's netlist of ndpa_core is the extracted one (signoff/pending, extracted_status). `make typical` repeats the tt column of the main benches alone.
 
 | Figure | Source | Limit | tt | Worst corner |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ The project's own rows, from the same run at the four corners:
 | Figure | Source | Limit | Result |
 |---|---|---|---|
 | Largest intrinsic Vce of every npn13G2 at the operating point | extracted core | at most 1.6 V | 1.162 V (ff_cold) |
-| Largest terminal Vce of the RF devices up to 6 dBm out | extracted core | at most 2.0 V | 1.941 V (ff_cold) |
+| Largest terminal Vce of the RF devices up to 6 dBm out | extracted core | at most 2.0 V | 1.920 V (ff_cold) |
 | Largest voltage across a thin-oxide MOS from power-up through a code step | schematic | at most 1.65 V | 1.326 V (ff_cold) |
 | Sigma of the comparator's decision error, 100 mismatch samples a corner | schematic | at most 0.5% | 0.242% (ff_cold) |
 | Model S21, lowest 2 to 18 GHz | model | at least 9 dB | 10.73 dB (ss_hot) |
