@@ -10,3 +10,9 @@ rcode3 code3_drive code3 50
 rcode2 code2_drive code2 50
 rcode1 code1_drive code1 50
 rcode0 code0_drive code0 50
+
+* DONE PIN
+* Low while a search runs, high to hold the code with the replica and comparator off
+.param done=0
+vdone done_drive 0 {vddd*done}
+rdone done_drive done 50

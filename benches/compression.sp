@@ -33,26 +33,10 @@ rsource drive rf_in 50
 rload rf_out 0 50
 cpad rf_out 0 80f
 
-xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp beitaperdriver
+xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp done beitaperdriver
 
 .control
-* Trim search as the controller makes it, one bit a step from the reset code
-let code = 0
-let step = 32
-while step >= 1
-  let trial = code + step
-  alterparam code = $&trial
-  reset
-  op
-  if v(cmp) < v(half)
-    let code = trial
-  end
-  let step = step / 2
-end
-alterparam code = $&code
-reset
-op
-echo "trim_code = $&code"
+.include benches/trim.inc
 
 * DEVICE VOLTAGES UNDER DRIVE
 save v(rf_out) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.xcore.mid1_1) v(xdut.xcore.emit1_1) v(xdut.xcore.emit1_2) v(xdut.xcore.mid1_2) v(xdut.xcore.emit1_3)

@@ -18,26 +18,10 @@ vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 cpad rf_out 0 80f
 
-xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp beitaperdriver
+xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp done beitaperdriver
 
 .control
-* Trim search as the controller makes it, one bit a step from the reset code
-let code = 0
-let step = 32
-while step >= 1
-  let trial = code + step
-  alterparam code = $&trial
-  reset
-  op
-  if v(cmp) < v(half)
-    let code = trial
-  end
-  let step = step / 2
-end
-alterparam code = $&code
-reset
-op
-echo "trim_code = $&code"
+.include benches/trim.inc
 * The choke carries the cells alone, without the V_CAS divider
 let cells = l.xdut.xchoke.xl.lcoil#branch * 1000
 echo "cells_ma = $&cells"

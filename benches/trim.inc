@@ -11,7 +11,12 @@ while step >= 1
   end
   let step = step / 2
 end
+echo "trim_code = $&code"
+
+* HOLD
+* done rises after the last bit, so the figures that follow are taken with
+* the replica and comparator off
 alterparam code = $&code
+alterparam done = 1
 reset
 op
-echo "trim_code = $&code"

@@ -2,7 +2,7 @@
 .include collector_line.spice
 .include choke.spice
 
-.subckt beitaperdriver rf_in rf_out vcc_pa vcc vddd gnd iref code5 code4 code3 code2 code1 code0 cmp
+.subckt beitaperdriver rf_in rf_out vcc_pa vcc vddd gnd iref code5 code4 code3 code2 code1 code0 cmp done
 
 * RF PATH
 xbase rf_in b1 b2 b3 b4 gnd base_line

@@ -22,12 +22,16 @@ rcode2 code2_drive code2 50
 rcode1 code1_drive code1 50
 rcode0 code0_drive code0 50
 
+* DONE PIN
+* Low, so the replica and comparator stay on
+rdone done 0 50
+
 * RF PORTS AT REST
 rsource rf_in 0 50
 rload rf_out 0 50
 cpad rf_out 0 80f
 
-xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp beitaperdriver
+xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp done beitaperdriver
 
 .control
 * The drop across the sense resistors follows the replica current
