@@ -4,7 +4,7 @@ CONFIG := signoff/beitaperdriver.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := sparam compression calibrate
 
-.PHONY: all build layout test signoff typical review crossed logic flow eye datasheet touchstone clean
+.PHONY: all build layout test signoff typical review crossed recalibrate logic flow eye datasheet touchstone clean
 
 all: build
 
@@ -71,6 +71,12 @@ review: build
 	$(call review_run,comparator,--samples $(REVIEW_SAMPLES))
 	$(call review_run,mismatch,--samples $(REVIEW_SAMPLES))
 	! grep -l 'exited with an error' build/review/*.txt
+
+# RECALIBRATION
+# rst_n pulled low for 1 us in hold and released, at tt, run folder in build/recalibrate
+recalibrate: build
+	signoff sim $(CONFIG) recalibrate --corner tt --out build/recalibrate > build/recalibrate.txt || { cat build/recalibrate.txt; exit 1; }
+	cat build/recalibrate.txt
 
 # EYE
 # The model's PRBS15 record at 25 and 32 Gb/s, run folders in build/eye

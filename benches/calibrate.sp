@@ -1,14 +1,8 @@
-beitaperdriver power-up calibration with the controller
+beitaperdriver power-up calibration with the controller, into hold
 
 .include circuits/beitaperdriver.spice
 
-* SUPPLIES AND REFERENCE
-* Every supply and the reference ramp together over 100 ns from zero.
-vcc_pa vcc_pa 0 pwl(0 0 100n {vdd})
-vcc vcc 0 pwl(0 0 100n {vdd})
-vddd vddd 0 pwl(0 0 100n {vddd})
-iref vcc iref pwl(0 0 100n 100u)
-vhalf half 0 {vddd/2}
+.include benches/power_up.inc
 
 * CLOCK AND RESET
 * Reset is released at 1010 ns, halfway through a clock cycle. The bias chain
@@ -28,30 +22,27 @@ acontroller [clk_d rst_n_d cmp_d] [code5_d code4_d code3_d code2_d code1_d code0
 abridge_out [code5_d code4_d code3_d code2_d code1_d code0_d done_d]
 + [code5 code4 code3 code2 code1 code0 done] to_analog
 
-* RF PORTS AT REST
-rsource rf_in 0 50
-rload rf_out 0 50
-cpad rf_out 0 80f
-
 xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp done beitaperdriver
-
-* The HBTs' self-heating stalls trapezoidal steps as the supplies leave zero
-* at ff_cold, so the transient integrates with gear. One ff_cold sample still
-* stalled on a code step at 1.12 us, and a gmin of 10 pS clears it.
-.options method=gear gmin=1e-11
 
 .control
 * KLU takes 51 s where the default solver takes 93 s for a sample at tt, with
 * the same figures to every printed digit
 option klu
 save v(rst_n) v(done) v(cmp) v(half) v(vcc_pa) v(vcc) v(vddd) i(vcc_pa) i(vcc) i(vddd) l.xdut.xchoke.xl.lcoil#branch
-tran 100p 1800n 0 1n
+* The run starts unpowered (uic), so no operating point is solved at zero supply
+tran 100p 1800n 0 1n uic
 
 * The choke carries the cells' current alone, so it is measured there
 let cells = l.xdut.xchoke.xl.lcoil#branch * 1000
 let supply = -(i(vcc_pa) * v(vcc_pa) + i(vcc) * v(vcc) + i(vddd) * v(vddd))
 meas tran precal_current_ma avg cells from=980n to=1005n
 meas tran t_done when v(done)=v(half) rise=1
+let last_start = t_done - 20e-9
+meas tran last_cycle_ma avg cells from=$&last_start to=$&t_done
+
+* IN HOLD
+* Done rises 27 cycles after release, near 1540 ns, and the cells settle
+* within 0.02% by 1700 ns
 meas tran cell_current_ma avg cells from=1700n to=1800n
 meas tran power_w avg supply from=1700n to=1800n
 let power_mw = power_w * 1000

@@ -12,7 +12,7 @@ xchoke vcc_pa line_end choke
 
 * BIAS AND CALIBRATION
 xdac vcc vddd gnd iref nref code5 code4 code3 code2 code1 code0 vbias dac
-xbias vcc vcc_pa gnd nref vbias vcas bias
-xreplica vbias vcas rep gnd replica
+xbias vcc vcc_pa vddd gnd nref vbias vcas hold bias
+xreplica vbias vcas rep gnd hold hold_n replica
 xcomparator vcc vddd gnd nref rep cmp comparator
 .ends beitaperdriver

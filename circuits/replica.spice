@@ -1,7 +1,14 @@
-.subckt replica vbias vcas rep gnd
+.subckt replica vbias vcas rep gnd hold hold_n
+
+* HOLD SWITCHES
+* The feed switch is on while hold_n is high, during a search. Its 5 ohm at
+* ss_hot is 0.15% of the 3.3 kohm feed, which the cells' feeds do not have.
+* The base switch is on while hold is high, so no current flows in hold.
+xsw_feed vbias hold_n feed_0 gnd sg13_hv_nmos w=1600u l=0.45u ng=64 as=309p ad=304p ps=1675u pd=1624u   ; gate hold_n
+xsw_base base hold gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; gate hold
 
 * BASE FEED
-xfeed_1 vbias feed_1 gnd rppd w=2u l=2.305u   ; 60 kohm / 18 pairs in ten pieces, 2 um wide for the width draw
+xfeed_1 feed_0 feed_1 gnd rppd w=2u l=2.305u   ; 60 kohm / 18 pairs in ten pieces, 2 um wide for the width draw
 xfeed_2 feed_1 feed_2 gnd rppd w=2u l=2.305u
 xfeed_3 feed_2 feed_3 gnd rppd w=2u l=2.305u
 xfeed_4 feed_3 feed_4 gnd rppd w=2u l=2.305u

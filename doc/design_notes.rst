@@ -281,3 +281,45 @@ stepping failed, and the row was not measured. 1 Tohm from every node to ground
 (rshunt) let those two converge, but two of the 300 ss_hot samples of ``make
 review`` (204 and 214) then failed, and KLU failed five of them. Starting from
 gmin stepping (``option noopiter``) found every ss_hot sample of the 300.
+
+Base-current dummy out of headroom at ss_hot
+--------------------------------------------
+
+The dummy's first followers were 4/4 um NMOS and 2/2 um PMOS, so at 2 uA each
+needed about 1 V of gate drive. At ss_hot (2.375 V) the stack from vbias
+(1.22 V) through the diode, the copy and the sense ran out of room, the follower
+left saturation and the dummy's feed sat 64 mV under vbias. It then drew 69 uA
+against the replica's 80 uA and the cells rose 0.36% into hold (DC runs of the
+driver at the trimmed code, schematic core). Widening the followers to 40/2 um
+and the PMOS to 20/2 um puts them in weak inversion, the feed lands within
+0.5 mV of vbias, and the change into hold fell to -0.09% at ss_hot and within
+0.07% at the other corners.
+
+Slow start of the dummy's follower loop
+---------------------------------------
+
+The follower loop also rests with no current, because the diode's current is
+a copy of the follower's. A first start-up fed 42 nA from nref into the
+diode's gate at all times. It charged the 0.4 pF of the two gates at about
+0.1 V a microsecond, so the dummy was still off at the first code step of the
+calibrate bench. The start-up is now a detector, a PMOS copy of the sense at
+four times its current, against a 0.67 uA pull-down from nref. While the sense
+carries less than 0.17 uA a small PMOS kicks the diode's gate, and once the
+loop runs the detector pulls kick_n to vcc and the kick is off, so it adds no
+error. The loop is running 500 ns after the supplies.
+
+Power-up from an unpowered circuit
+----------------------------------
+
+The replica's feed switch is open until hold_n rises with vcc, and its base
+switch is open until hold rises, so in the unpowered circuit the replica's feed
+and base rail form an island with no path to gnd. The calibrate bench's
+operating point at zero supply then found a singular matrix, went through gmin
+stepping and the HBTs' self-heating NaN, and the transient stopped with a step
+too small at the first code step (1.12 us). A 1 Mohm bleeder across the feed
+switch only moved the singular node into the DAC, whose legs are islands of
+the same kind. The transient benches that ramp the supplies from zero now start
+from that state with uic, so no operating point is solved at zero supply, and
+rshunt puts 1 Tohm from every node to gnd, which keeps the islands defined
+while the supplies ramp. The calibrate bench at tt then runs with no singular
+matrix, gmin step or NaN in its log and the same figures.

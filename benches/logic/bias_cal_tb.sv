@@ -25,6 +25,7 @@ module bias_cal_tb;
   real    settle = 26.0;     // ns, comparator response at its slowest corner
   logic   comparator;
   logic   cmp_unknown = 1'b0;
+  logic   resting = 1'b0;    // comparator off in hold, cmp low
   int     generation = 0;
   integer seed = Seed;
   int     taken_settled = 0;
@@ -33,7 +34,7 @@ module bias_cal_tb;
 
   always #(Period / 2) clk = ~clk;
 
-  assign cmp = cmp_unknown ? 1'bx : comparator;
+  assign cmp = cmp_unknown ? 1'bx : (resting ? 1'b0 : comparator);
 
   bias_cal dut (
     .clk   (clk),
@@ -276,6 +277,31 @@ module bias_cal_tb;
     for (int k = 0; k < 64; k++)
       calibrate_exact($sformatf("target %0d, 55 ns comparator", k), current(k) + 0.5 * Lsb);
     settle = 26.0;
+
+    // recalibration from hold, rst_n low for 1 us
+    for (int k = 3; k < 64; k += 12) begin
+      int first_code;
+      level = current(k) + 0.5 * Lsb;
+      @(negedge clk);
+      #3 assert_reset("before recalibration");
+      set_threshold(level);
+      hold_reset("before recalibration", 3);
+      @(negedge clk);
+      #3 release_reset();
+      follow($sformatf("first search, target %0d", k), k, k, first_code);
+      resting = 1'b1;
+      repeat (20) @(posedge clk);
+
+      @(negedge clk);
+      #3 assert_reset($sformatf("recalibration, target %0d", k));
+      resting = 1'b0;
+      set_threshold(level);
+      hold_reset($sformatf("recalibration, target %0d", k), 50);
+      @(negedge clk);
+      #3 release_reset();
+      follow($sformatf("recalibration, target %0d", k), (first_code > 0) ? first_code - 1 : 0,
+             (first_code < 63) ? first_code + 1 : 63, final_code);
+    end
 
     $display("failures = %0d", failures);
     $finish;

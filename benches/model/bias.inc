@@ -13,6 +13,6 @@ iref vcc iref 100u
 * BIAS AND CALIBRATION
 * The same blocks and nets as in beitaperdriver, without the lines
 xdac vcc vddd 0 iref nref code5 code4 code3 code2 code1 code0 vbias dac
-xbias vcc vcc_pa 0 nref vbias vcas bias
-xreplica vbias vcas rep 0 replica
+xbias vcc vcc_pa vddd 0 nref vbias vcas hold bias
+xreplica vbias vcas rep 0 hold hold_n replica
 xcomparator vcc vddd 0 nref rep cmp comparator

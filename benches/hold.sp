@@ -1,0 +1,66 @@
+beitaperdriver cells' current into hold and over temperature with the code held
+.include circuits/beitaperdriver.spice
+.param code=32
+
+* SUPPLIES AND REFERENCE
+vcc_pa vcc_pa 0 {vdd}
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+vhalf half 0 {vddd/2}
+iref vcc iref 100u
+
+* CODE AND DONE PINS
+.include benches/code_pins.inc
+
+* RF PORTS AT REST
+rsource rf_in 0 50
+rload rf_out 0 50
+cpad rf_out 0 80f
+
+xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp done beitaperdriver
+
+* The corner's temperature, read back to choose the other end of the range
+btemperature temperature 0 v=temper
+rtemperature temperature 0 1k
+
+.control
+* Vectors made before the first op live in the constants plot, so they
+* survive the resets below
+let held = 0
+let searching = 0
+let corner_temp = 0
+.include benches/trim.inc
+.include benches/cells_current.inc
+let held = cells * 1000
+let corner_temp = v(temperature)
+
+* LAST CYCLE BEFORE DONE
+alterparam done = 0
+reset
+op
+.include benches/cells_current.inc
+let searching = cells * 1000
+let balance_pct = 100 * (held / searching - 1)
+echo "search_current_ma = $&searching"
+echo "hold_current_ma = $&held"
+echo "hold_balance_pct = $&balance_pct"
+
+* OTHER END OF THE TEMPERATURE RANGE
+* option temp takes effect at the next op, and reset would restore the corner's.
+alterparam done = 1
+reset
+if corner_temp > 50
+  option temp = 0
+else
+  option temp = 85
+end
+op
+.include benches/cells_current.inc
+let drifted = cells * 1000
+let drift_pct = 100 * (drifted / held - 1)
+let other_temp = v(temperature)
+echo "drift_temp_c = $&other_temp"
+echo "hold_drift_ma = $&drifted"
+echo "drift_pct = $&drift_pct"
+.endc
+.end
