@@ -15,7 +15,7 @@ vbias vbias 0 1.1
 * The bench current stands in for the replica's collectors, which are a current
 * source to the sense resistors.
 irep rep 0 22m
-xcmp vcc vddd 0 nref rep cmp comparator
+xcmp vcc vddd 0 nref rep cmp 0 vcc comparator
 
 .control
 * Searches in three steps, the first over 10 to 30 mA, so that another

@@ -1,4 +1,4 @@
-beitaperdriver thin-oxide device voltages through power-up and a code step
+beitaperdriver thin-oxide device voltages through power-up, a code step and hold
 
 .include circuits/beitaperdriver.spice
 
@@ -27,8 +27,10 @@ rcode1 code1_drive code1 50
 rcode0 code0_drive code0 50
 
 * DONE PIN
-* Low, so the replica and comparator stay on
-rdone done 0 50
+* done rises 200 ns after the code step, once the replica has settled, and
+* the run goes on through hold
+vdone done_drive 0 pwl(0 0 1200n 0 1200.1n {vddd})
+rdone done_drive done 50
 
 * RF PORTS AT REST
 rsource rf_in 0 50
@@ -42,14 +44,14 @@ xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp
 .options method=gear gmin=1e-11
 
 .control
-* Terminals of every thin-oxide device, and the sense node for the settling
+* Terminals of every thin-oxide device, the sense node for the settling, and hold
 save v(vcc) v(vddd) v(cmp) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 save v(xdut.xcomparator.load1) v(xdut.xcomparator.load2) v(xdut.xcomparator.cas1) v(xdut.xcomparator.cas2)
 save v(xdut.xcomparator.pcas_mid) v(xdut.xcomparator.fold) v(xdut.xcomparator.out1) v(xdut.xcomparator.clamp_well)
 save v(xdut.xcomparator.clamp_ref) v(xdut.xcomparator.pbias) v(xdut.xcomparator.high) v(xdut.xcomparator.highb)
 save v(xdut.xdac.sfix) v(xdut.xdac.src5) v(xdut.xdac.src4) v(xdut.xdac.src3) v(xdut.xdac.src2) v(xdut.xdac.src1) v(xdut.xdac.src0)
-save v(xdut.rep)
-tran 100p 1200n 0 1n
+save v(xdut.rep) v(done) v(xdut.hold) v(xdut.hold_n)
+tran 100p 1500n 0 1n
 
 set wr_singlescale
 set wr_vecnames
@@ -58,6 +60,6 @@ wrdata powerup.txt v(vcc) v(vddd) v(cmp) v(code5) v(code4) v(code3) v(code2) v(c
 + v(xdut.xcomparator.pcas_mid) v(xdut.xcomparator.fold) v(xdut.xcomparator.out1) v(xdut.xcomparator.clamp_well)
 + v(xdut.xcomparator.clamp_ref) v(xdut.xcomparator.pbias) v(xdut.xcomparator.high) v(xdut.xcomparator.highb)
 + v(xdut.xdac.sfix) v(xdut.xdac.src5) v(xdut.xdac.src4) v(xdut.xdac.src3) v(xdut.xdac.src2) v(xdut.xdac.src1) v(xdut.xdac.src0)
-+ v(xdut.rep)
++ v(xdut.rep) v(done) v(xdut.hold) v(xdut.hold_n)
 .endc
 .end

@@ -42,6 +42,23 @@ sense = wave("vcc") - wave("xdut.rep")
 before, settled = np.interp([900e-9, 1000e-9], time, sense)
 print(f"replica current moves {100 * (settled / before - 1):+.4f} % from 900 to 1000 ns")
 
+
+# HOLD
+# The row covers hold only if done has switched it on before the run ends
+def crossing(net, level, after, rising):
+    samples = (wave(net) - level) * (1 if rising else -1)
+    index = np.flatnonzero((samples[:-1] <= 0) & (samples[1:] > 0) & (time[1:] > after))
+    if not index.size:
+        raise SystemExit(f"{net} does not cross {level:.3f} V after {after * 1e9:.1f} ns")
+    return time[index[0] + 1]
+
+
+done_at = crossing("done", wave("vddd")[-1] / 2, 0.0, True)
+hold_at = crossing("xdut.hold", wave("vcc")[-1] / 2, done_at, True)
+hold_n_at = crossing("xdut.hold_n", wave("vcc")[-1] / 2, done_at, False)
+print(f"hold rises {(hold_at - done_at) * 1e9:.2f} ns and hold_n falls {(hold_n_at - done_at) * 1e9:.2f} ns after done, "
+      f"at {time[-1] * 1e9:.0f} ns hold {wave('xdut.hold')[-1]:.4f} V and hold_n {wave('xdut.hold_n')[-1]:.4f} V")
+
 print(f"{len(devices)} thin-oxide devices")
 for domain, label in (("all", "any"), ("vcc", "vcc domain")):
     value, device, pair, index = worst[domain]

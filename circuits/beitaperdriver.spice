@@ -14,5 +14,8 @@ xchoke vcc_pa line_end choke
 xdac vcc vddd gnd iref nref code5 code4 code3 code2 code1 code0 vbias dac
 xbias vcc vcc_pa gnd nref vbias vcas bias
 xreplica vbias vcas rep gnd replica
-xcomparator vcc vddd gnd nref rep cmp comparator
+xcomparator vcc vddd gnd nref rep cmp hold hold_n comparator
+
+* HOLD
+xshifter vcc vddd gnd done hold hold_n hold_shifter
 .ends beitaperdriver

@@ -1,4 +1,4 @@
-.subckt comparator vcc vddd gnd nref rep cmp
+.subckt comparator vcc vddd gnd nref rep cmp hold hold_n
 
 * SENSE AND REFERENCE RESISTORS
 * The sense resistor is ten pieces of the reference's length, so both run at the
@@ -17,13 +17,13 @@ xrsense_10 vcc rep gnd rppd w=66.12u l=28.61u
 xrref vcc refn gnd rppd w=6u l=28.61u   ; 1249 ohm
 
 * REFERENCE SINK
-xnrs nsrc nref gnd gnd sg13_hv_nmos w=300u l=12u ng=100 as=57.9p ad=57p ps=344.6u pd=338u   ; 100 units, twice iref
+xnrs nsrc nsink gnd gnd sg13_hv_nmos w=300u l=12u ng=100 as=57.9p ad=57p ps=344.6u pd=338u   ; 100 units, twice iref
 xnrc refn ncas nsrc gnd sg13_hv_nmos w=200u l=1u ng=100 as=38.6p ad=38p ps=242.6u pd=238u
 
 * CASCODE GATE
 * The stack copies the reference diode's drain voltage onto the sink, which
 * otherwise would sit 1.2 V higher and carry up to 1% more.
-xncb pcb nref gnd gnd sg13_hv_nmos w=3u l=12u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xncb pcb_sink nref gnd gnd sg13_hv_nmos w=3u l=12u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xpcb pcb pcb vcc vcc sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpcm ncas pcb vcc vcc sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnca ncas ncas nstk gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -33,7 +33,7 @@ xnst nstk nstk gnd gnd sg13_hv_nmos w=3u l=12u as=1.02p ad=1.02p ps=6.68u pd=6.6
 * The stage currents come from a short diode of their own, which keeps their
 * gate area off nref and pcb, whose settling at power-up sets when the whole
 * bias chain is ready.
-xnlb plocal nref gnd gnd sg13_hv_nmos w=3u l=12u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; 2 uA
+xnlb plocal_sink nref gnd gnd sg13_hv_nmos w=3u l=12u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; 2 uA
 xplb plocal plocal vcc vcc sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xplm nlocal plocal vcc vcc sg13_hv_pmos w=10u l=4u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u   ; 10 uA
 xnlocal nlocal nlocal gnd gnd sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -84,4 +84,29 @@ xpi1 highb high vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 xni1 highb high gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpi2 cmp highb vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xni2 cmp highb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* HOLD SWITCHES
+* hold is high in hold and hold_n is high in search, and each comment names the
+* one that gates the switch. nref stays up for the DAC in hold, so the small
+* sinks from it are cut in their drains. The reference sink has a gate node of
+* its own, tied to nref in search and to gnd in hold. Cut at its cascode, it
+* gave up about 1 pC of channel charge to nref as it left saturation, which
+* dipped the cells' current by 19% for 300 ns after done. Its two switches must
+* never conduct together, so they rely on the shifter's order: hold_n falls
+* before hold rises, and hold falls before hold_n rises. On leaving hold the
+* gate takes its charge from nref, which settles within 0.1 mV about 0.7 us
+* after done falls, inside the reset that precedes a new search.
+xhold_nsink nsink hold_n nref gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; hold_n, carries no DC, so nsink equals nref
+xhold_nsink_off nsink hold gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; hold, takes the sink's 15 pF gate below threshold within 20 ns
+xhold_pcb_sink pcb hold_n pcb_sink gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; hold_n, passes 2 uA within a few mV
+xhold_pcb pcb hold_n vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; hold_n, holds a gate node
+xhold_ncas ncas hold gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; hold, discharges the reference cascode gate within 10 ns
+xhold_plocal_sink plocal hold_n plocal_sink gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; hold_n, passes 2 uA within a few mV
+xhold_plocal plocal hold_n vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; hold_n, holds a gate node
+xhold_nlocal nlocal hold gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; hold, holds a gate node
+xhold_pcas pcas hold_n vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; hold_n, holds a gate node
+xhold_out1 out1 hold gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; hold, small against out1
+xhold_pbias pbias hold vddd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; hold, an NMOS, so that its edge on leaving hold pulls pbias down, not above vddd
+xhold_high high hold gnd gnd sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; hold, the smallest, because high floats for 150 ns after hold
+xhold_high_dummy high hold_n high gnd sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; hold_n, dummy that takes back the charge xhold_high leaves on high
 .ends comparator

@@ -15,4 +15,5 @@ iref vcc iref 100u
 xdac vcc vddd 0 iref nref code5 code4 code3 code2 code1 code0 vbias dac
 xbias vcc vcc_pa 0 nref vbias vcas bias
 xreplica vbias vcas rep 0 replica
-xcomparator vcc vddd 0 nref rep cmp comparator
+xcomparator vcc vddd 0 nref rep cmp hold hold_n comparator
+xshifter vcc vddd 0 done hold hold_n hold_shifter

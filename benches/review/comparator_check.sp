@@ -13,7 +13,7 @@ vbias vbias 0 1.1
 * COMPARATOR
 .param irep=22m
 irep rep 0 dc {irep} ac 1
-xcmp vcc vddd 0 nref rep cmp comparator
+xcmp vcc vddd 0 nref rep cmp 0 vcc comparator
 
 .control
 * coarse search

@@ -24,7 +24,7 @@ irep rep 0 pwl(0 {1.2 * target} 300n {1.2 * target} 301n {target - lsb}
 + 600n {target - lsb} 601n {0.8 * target} 900n {0.8 * target} 901n {target + lsb})
 
 * COMPARATOR AND ITS LOAD
-xcmp vcc_cmp vddd 0 nref rep cmp comparator
+xcmp vcc_cmp vddd 0 nref rep cmp 0 vcc comparator
 cload cmp 0 20f   ; flop input and wire
 
 .options method=gear
