@@ -22,8 +22,8 @@ xcaplatch gnd latch gnd gnd sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd
 xcaplatch_n vcc latch_n vcc vcc sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as xcaplatch, to vcc
 
 * HOLD DRIVER
-* Two stages into 5 pF of switch gates, edges of 2 to 3 ns
-xpdrive_n drive_n latch vcc vcc sg13_hv_pmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u   ; fan-out of about 8 into the last stage
+* Two stages into 5 pF of switch gates, edges of 1.5 to 3 ns
+xpdrive_n drive_n latch vcc vcc sg13_hv_pmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u   ; fan-out of 5 into the last stage
 xndrive_n drive_n latch gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; a third of the PMOS, for equal edges
 xphold hold drive_n vcc vcc sg13_hv_pmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u   ; about 4 mA peak into 5 pF at ss_hot
 xnhold hold drive_n gnd gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   ; a third of the PMOS, for equal edges
