@@ -3,9 +3,13 @@
 * HOLD SWITCHES
 * The feed switch is on while hold_n is high, during a search. Its 5 ohm at
 * ss_hot is 0.15% of the 3.3 kohm feed, which the cells' feeds do not have.
-* The base switch is on while hold is high, so no current flows in hold.
+* The base switch is on while hold is high, so no current flows in hold. With
+* no current mid would float up to vcas and leave 1.75 V across the halves, so
+* a 10 uA sink keeps the common-base devices on and mid a Vbe under vcas.
 xsw_feed vbias hold_n feed_0 gnd sg13_hv_nmos w=1600u l=0.45u ng=64 as=309p ad=304p ps=1675u pd=1624u   ; gate hold_n
 xsw_base base hold gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; gate hold
+xsw_mid mid hold mid_sink gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; gate hold
+xrmid mid_sink gnd gnd rhigh w=0.5u l=36.8u   ; 100 kohm
 
 * BASE FEED
 xfeed_1 feed_0 feed_1 gnd rppd w=2u l=2.305u   ; 60 kohm / 18 pairs in ten pieces, 2 um wide for the width draw
