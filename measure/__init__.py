@@ -5,8 +5,11 @@ from measure.compression import (
     op1db_dbm,
     p1db,
     power_dbm,
+    read_pwl,
+    spice_number,
     step_gain_db,
     step_output_dbm,
+    steps_from_pwl,
     tone_amplitude,
 )
 from measure.sparam import (

@@ -1,9 +1,14 @@
+import re
 from dataclasses import dataclass
 
 import numpy as np
 
+from measure.thin_oxide import logical_lines
+
 LOAD_OHM = 50.0
 MIN_SAMPLES_PER_PERIOD = 32
+SPICE_SCALES = {"meg": 1e6, "mil": 25.4e-6, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
+SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[afpnumkgt])?[a-z]*")
 
 
 class CompressionError(ValueError):
@@ -161,3 +166,74 @@ def p1db(input_dbm, output_dbm, reference_steps=2, reference_spread_db=0.1):
 def op1db_dbm(time, voltage, schedule, load=LOAD_OHM, reference_steps=2):
     output = step_output_dbm(time, voltage, schedule, load)
     return p1db(schedule.input_dbm, output, reference_steps)[1]
+
+
+# SCHEDULE FROM THE DECK
+
+def spice_number(token):
+    match = SPICE_NUMBER.fullmatch(token.lower())
+    if match is None:
+        raise CompressionError(f"{token!r} is not a number")
+    return float(match.group(1)) * SPICE_SCALES.get(match.group(2), 1.0)
+
+
+def read_pwl(path, source):
+    """Times and values of the pwl of one top-level source in a SPICE deck."""
+    found = [line for line in logical_lines(path) if line.split()[0].lower() == source.lower()]
+    if len(found) != 1:
+        raise CompressionError(f"{path}: {len(found)} lines define {source}, expected one")
+    match = re.search(r"\bpwl\s*\(([^)]*)\)", found[0], re.IGNORECASE)
+    if match is None:
+        raise CompressionError(f"{path}: {source} has no pwl")
+    values = [spice_number(token) for token in match.group(1).replace(",", " ").split()]
+    if len(values) < 4 or len(values) % 2:
+        raise CompressionError(f"{path}: the pwl of {source} holds {len(values)} numbers, not time and value pairs")
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def steps_from_pwl(time, envelope, frequency, settle_time, resistance=LOAD_OHM):
+    """ToneSteps of a tone whose EMF amplitude follows a staircase pwl.
+
+    The source sits behind resistance, so a step's available power is that of
+    half its EMF amplitude into resistance. The pwl starts at zero, and every
+    step is a ramp and a flat part. A step starts where its ramp leaves the
+    level before, and lasts until the next ramp starts or the pwl ends. Steps
+    of unequal length, a step without a flat part, a ramp that outlasts the
+    settle time or a level at or below zero raise.
+    """
+    time = np.asarray(time, dtype=float)
+    envelope = np.asarray(envelope, dtype=float)
+    if time.ndim != 1 or time.shape != envelope.shape or len(time) < 3:
+        raise CompressionError("pwl times and values must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(envelope))):
+        raise CompressionError("non-finite pwl point")
+    if np.any(np.diff(time) <= 0):
+        raise CompressionError("pwl time is not strictly increasing")
+    if envelope[0] != 0.0:
+        raise CompressionError(f"pwl starts at {envelope[0]:g}, not at zero")
+
+    ramps = np.nonzero(np.diff(envelope) != 0.0)[0]
+    if len(ramps) == 0:
+        raise CompressionError("pwl holds no step")
+    ends = np.append(ramps[1:], len(time) - 1)
+    if np.any(ends <= ramps + 1):
+        raise CompressionError("a pwl step has no flat part")
+    levels = envelope[ramps + 1]
+    if np.any(levels <= 0.0):
+        raise CompressionError("a pwl step is at or below zero")
+
+    durations = time[ends] - time[ramps]
+    if not np.allclose(durations, durations[0], rtol=1e-6, atol=0.0):
+        raise CompressionError(f"pwl steps last {durations.min():g} to {durations.max():g} s, not one length")
+    ramp_time = np.max(time[ramps + 1] - time[ramps])
+    if ramp_time >= settle_time:
+        raise CompressionError(f"a pwl ramp of {ramp_time:g} s outlasts the settle time of {settle_time:g} s")
+
+    input_dbm = power_dbm(levels / 2.0, resistance)
+    return ToneSteps(
+        frequency=frequency,
+        step_duration=float(durations[0]),
+        settle_time=settle_time,
+        input_dbm=tuple(float(power) for power in input_dbm),
+        start=float(time[ramps[0]]),
+    )

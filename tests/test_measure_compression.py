@@ -8,8 +8,11 @@ from measure import (
     op1db_dbm,
     p1db,
     power_dbm,
+    read_pwl,
+    spice_number,
     step_gain_db,
     step_output_dbm,
+    steps_from_pwl,
     tone_amplitude,
 )
 
@@ -177,3 +180,107 @@ def test_p1db_rejects_bad_sweeps():
         p1db([0.0, 2.0, 1.0, 3.0], [10.0, 12.0, 11.0, 10.0])
     with pytest.raises(CompressionError):
         p1db([0.0, 1.0], [10.0, 9.0])
+
+
+# SCHEDULE FROM THE DECK
+STAIRCASE_DECK = """\
+stepped tone
+venvelope envelope 0 pwl(0 0  1n 0  1.1n 0.2  5n 0.2
++ 5.1n 0.632456  9n 0.632456)
+bdrive drive 0 v = v(envelope) * sin(6.283185307e9 * time)
+.end
+"""
+
+
+def write_deck(directory, text):
+    path = directory / "run.sp"
+    path.write_text(text)
+    return path
+
+
+def staircase(schedule, ramp=0.1e-9):
+    levels = 2 * amplitude_from_dbm(np.asarray(schedule.input_dbm))
+    time, envelope = [0.0], [0.0]
+    for step, level in enumerate(levels):
+        edge = schedule.start + step * schedule.step_duration
+        time += [edge, edge + ramp]
+        envelope += [envelope[-1], level]
+    time.append(schedule.start + schedule.steps * schedule.step_duration)
+    envelope.append(levels[-1])
+    return np.array(time), np.array(envelope)
+
+
+def test_spice_numbers():
+    assert spice_number("1.9n") == pytest.approx(1.9e-9, rel=1e-12)
+    assert spice_number("2MEG") == pytest.approx(2e6, rel=1e-12)
+    assert spice_number("5ms") == pytest.approx(5e-3, rel=1e-12)
+    assert spice_number("-3u") == pytest.approx(-3e-6, rel=1e-12)
+    assert spice_number("7.5e-09") == pytest.approx(7.5e-9, rel=1e-12)
+    with pytest.raises(CompressionError):
+        spice_number("{dwell}")
+
+
+def test_steps_from_deck(tmp_path):
+    time, envelope = read_pwl(write_deck(tmp_path, STAIRCASE_DECK), "venvelope")
+    assert time == pytest.approx([0, 1e-9, 1.1e-9, 5e-9, 5.1e-9, 9e-9], abs=1e-18)
+    schedule = steps_from_pwl(time, envelope, TONE, 2e-9)
+
+    # 0.2 V of EMF behind 50 ohm makes 0.1 mW available, and a step starts where its ramp leaves
+    assert schedule.input_dbm == pytest.approx((-10.0, 0.0), abs=1e-5)
+    assert schedule.start == pytest.approx(1e-9, abs=1e-18)
+    assert schedule.step_duration == pytest.approx(4e-9, abs=1e-18)
+    assert schedule.periods == 2
+
+
+def test_limiter_op1db_from_staircase():
+    schedule = ToneSteps(TONE, 12e-9, 2e-9, SCHEDULE.input_dbm, start=3e-9)
+    derived = steps_from_pwl(*staircase(schedule), TONE, 2e-9)
+    assert derived.start == pytest.approx(schedule.start, abs=1e-18)
+    assert derived.step_duration == pytest.approx(schedule.step_duration, abs=1e-18)
+    assert derived.input_dbm == pytest.approx(schedule.input_dbm, abs=1e-9)
+    time, voltage = limiter_waveform(schedule)
+    assert op1db_dbm(time, voltage, derived) == pytest.approx(exact_op1db(schedule), abs=0.01)
+
+
+def test_deck_without_the_source(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_pwl(tmp_path / "none.sp", "venvelope")
+    path = write_deck(tmp_path, STAIRCASE_DECK)
+    with pytest.raises(CompressionError):
+        read_pwl(path, "vtone")
+    with pytest.raises(CompressionError):
+        read_pwl(write_deck(tmp_path, STAIRCASE_DECK + STAIRCASE_DECK), "venvelope")
+    with pytest.raises(CompressionError):
+        read_pwl(write_deck(tmp_path, "tone\nvenvelope envelope 0 sin(0 1 1g)\n"), "venvelope")
+
+
+def test_garbled_pwl(tmp_path):
+    with pytest.raises(CompressionError):
+        read_pwl(write_deck(tmp_path, STAIRCASE_DECK.replace("5.1n", "{edge}")), "venvelope")
+    with pytest.raises(CompressionError):
+        read_pwl(write_deck(tmp_path, STAIRCASE_DECK.replace("9n 0.632456)", "9n)")), "venvelope")
+
+
+def test_staircase_faults():
+    time, envelope = staircase(ToneSteps(TONE, 6e-9, 4e-9, (-18.0, -17.0, -7.0), start=2e-9))
+    steps_from_pwl(time, envelope, TONE, 4e-9)
+
+    # the old deck's first ramp started 0.1 ns early, so its first step was 6.1 ns long
+    early = time.copy()
+    early[1] -= 0.1e-9
+    with pytest.raises(CompressionError, match="not one length"):
+        steps_from_pwl(early, envelope, TONE, 4e-9)
+    with pytest.raises(CompressionError, match="outlasts"):
+        steps_from_pwl(time, envelope, TONE, 0.05e-9)
+    with pytest.raises(CompressionError, match="not strictly increasing"):
+        steps_from_pwl(time[::-1], envelope[::-1], TONE, 4e-9)
+    with pytest.raises(CompressionError, match="not at zero"):
+        steps_from_pwl(time[2:], envelope[2:], TONE, 4e-9)
+    with pytest.raises(CompressionError, match="no step"):
+        steps_from_pwl(time, np.zeros_like(envelope), TONE, 4e-9)
+    with pytest.raises(CompressionError, match="at or below zero"):
+        steps_from_pwl(time, -envelope, TONE, 4e-9)
+    with pytest.raises(CompressionError, match="no flat part"):
+        steps_from_pwl(np.delete(time, 5), np.delete(envelope, 5), TONE, 4e-9)
+    with pytest.raises(CompressionError, match="no flat part"):
+        steps_from_pwl(time[:-1], envelope[:-1], TONE, 4e-9)
