@@ -13,19 +13,18 @@ iref vcc iref 100u
 .include benches/code_pins.inc
 
 * STEPPED TONE
-* 12 steps of available power, 6 ns each from 2 ns, so the bias network and the
-* choke settle for 4 ns before the last 2 ns are measured. Two steps at -18 and
-* -17 dBm give the small-signal gain, and 1 dB steps from -7 to 2 dBm hold every
-* corner's compression point; the 21 steps of 1 dB took 16 to over 20 minutes
-* at a corner with the pairs' core.
+* The envelope is the source's EMF, so each level is twice the amplitude of its
+* available power. Steps of 6 ns from 2 ns, with 0.1 ns ramps: -18 and -17 dBm
+* for the small-signal gain, then 1 dB steps from -7 to 0 dBm, which hold every
+* corner's compression point and 6 dBm output. The post reads the steps from
+* this pwl in run.sp and stops if they differ in length.
 venvelope envelope 0 pwl(
-+ 0 0  1.9e-09 0  2.1e-09 0.079621  8e-09 0.079621
-+ 8.1e-09 0.089337  1.4e-08 0.089337  1.41e-08 0.282508  2e-08 0.282508
-+ 2.01e-08 0.316979  2.6e-08 0.316979  2.61e-08 0.355656  3.2e-08 0.355656
-+ 3.21e-08 0.399052  3.8e-08 0.399052  3.81e-08 0.447744  4.4e-08 0.447744
-+ 4.41e-08 0.502377  5e-08 0.502377  5.01e-08 0.563677  5.6e-08 0.563677
-+ 5.61e-08 0.632456  6.2e-08 0.632456  6.21e-08 0.709627  6.8e-08 0.709627
-+ 6.81e-08 0.796214  7.4e-08 0.796214 )
++ 0 0  2n 0  2.1n 0.079621  8n 0.079621
++ 8.1n 0.089337  14n 0.089337  14.1n 0.282508  20n 0.282508
++ 20.1n 0.316979  26n 0.316979  26.1n 0.355656  32n 0.355656
++ 32.1n 0.399052  38n 0.399052  38.1n 0.447744  44n 0.447744
++ 44.1n 0.502377  50n 0.502377  50.1n 0.563677  56n 0.563677
++ 56.1n 0.632456  62n 0.632456 )
 bdrive drive 0 v = v(envelope) * sin(6.283185307e10 * time)
 rsource drive rf_in 50
 
@@ -45,7 +44,10 @@ save v(xdut.xcore.mid1_6) v(xdut.xcore.emit1_11) v(xdut.xcore.emit1_12) v(xdut.x
 save v(xdut.xcore.emit1_17) v(xdut.xcore.emit1_18) v(xdut.xcore.mid1_10) v(xdut.xcore.emit1_19) v(xdut.xcore.emit1_20) v(xdut.xcore.mid1_11) v(xdut.xcore.emit1_21) v(xdut.xcore.emit1_22) v(xdut.xcore.mid1_12) v(xdut.xcore.emit1_23)
 save v(xdut.xcore.emit1_24) v(xdut.xcore.mid2_1) v(xdut.xcore.emit2_1) v(xdut.xcore.emit2_2) v(xdut.xcore.mid2_2) v(xdut.xcore.emit2_3) v(xdut.xcore.emit2_4) v(xdut.xcore.mid2_3) v(xdut.xcore.emit2_5) v(xdut.xcore.emit2_6)
 save v(xdut.xcore.mid3_1) v(xdut.xcore.emit3_1) v(xdut.xcore.emit3_2) v(xdut.xcore.mid3_2) v(xdut.xcore.emit3_3) v(xdut.xcore.emit3_4) v(xdut.xcore.mid4_1) v(xdut.xcore.emit4_1) v(xdut.xcore.emit4_2)
-tran 2p 74n 0 2p
+* The trim search's reset puts back the deck's own solver, so KLU is chosen
+* here, after it, for the transient alone
+option klu
+tran 2p 62n 0 2p
 * Elementwise maximum as (a + b + |a - b|) / 2 over the three devices of every pair
 let vce = v(xdut.c1) - v(xdut.xcore.mid1_1)
 foreach pair 1 2 3 4 5 6 7 8 9 10 11 12

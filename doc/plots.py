@@ -13,7 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import eye  # noqa: E402
 from measure.sparam import group_delay_s  # noqa: E402
 from measure.touchstone import load_touchstone  # noqa: E402
-from benches.compression_post import SCHEDULE  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 DOC = Path(__file__).resolve().parent
@@ -22,7 +21,6 @@ DPI = 100
 PALETTE_COLOURS = 64
 MAX_BYTES = 100e3
 
-COMPRESSION_INPUT_DBM = np.array(SCHEDULE.input_dbm)
 COMPRESSION_LIMITS_DBM = {6.0: "-", 8.0: "--"}  # limit, stretch
 
 CURRENT_WINDOW_MA = (20.9, 23.1)
@@ -128,21 +126,20 @@ def plot_sparam(folder):
 
 
 # COMPRESSION
-def step_output_dbm(log):
+# The post prints each step's available input power as its run's deck sets it
+def step_powers(log, label):
     if not log.is_file():
         raise PlotError(f"no post log {log}")
-    found = re.findall(r"^step output dBm:(.*)$", log.read_text(), re.MULTILINE)
+    found = re.findall(rf"^step {label} dBm:(.*)$", log.read_text(), re.MULTILINE)
     if not found:
-        raise PlotError(f"no 'step output dBm:' line in {log}")
+        raise PlotError(f"no 'step {label} dBm:' line in {log}")
     try:
-        output = np.array([float(token) for token in found[-1].split()])
+        powers = np.array([float(token) for token in found[-1].split()])
     except ValueError:
-        raise PlotError(f"{log}: garbled step output line") from None
-    if not np.all(np.isfinite(output)):
-        raise PlotError(f"{log}: non-finite step output power")
-    if len(output) != len(COMPRESSION_INPUT_DBM):
-        raise PlotError(f"{log}: {len(output)} step powers, but the schedule has {len(COMPRESSION_INPUT_DBM)} steps")
-    return output
+        raise PlotError(f"{log}: garbled step {label} line") from None
+    if len(powers) == 0 or not np.all(np.isfinite(powers)):
+        raise PlotError(f"{log}: empty or non-finite step {label} power")
+    return powers
 
 
 def plot_compression(folder):
@@ -150,14 +147,17 @@ def plot_compression(folder):
     for corner in CORNERS:
         run = run_folder(folder, "compression", corner)
         log = run / "post.log"
-        sweeps[corner] = (step_output_dbm(log), printed_figure(log, "ip1db_dbm"), printed_figure(log, "op1db_dbm"))
+        input_dbm, output_dbm = step_powers(log, "input"), step_powers(log, "output")
+        if len(input_dbm) != len(output_dbm):
+            raise PlotError(f"{log}: {len(output_dbm)} step output powers for {len(input_dbm)} steps")
+        sweeps[corner] = (input_dbm, output_dbm, printed_figure(log, "ip1db_dbm"), printed_figure(log, "op1db_dbm"))
 
     figure, (power_axes, gain_axes) = plt.subplots(1, 2, figsize=FIGURE_SIZE, dpi=DPI)
-    for corner, (output, ip1db, op1db) in sweeps.items():
-        line, = power_axes.plot(COMPRESSION_INPUT_DBM, output, marker=".", markersize=4,
+    for corner, (input_dbm, output, ip1db, op1db) in sweeps.items():
+        line, = power_axes.plot(input_dbm, output, marker=".", markersize=4,
                                 label=f"{corner}, P1dB {op1db:.2f} dBm")
         power_axes.plot(ip1db, op1db, marker="x", markersize=7, color=line.get_color())
-        gain_axes.plot(COMPRESSION_INPUT_DBM, output - COMPRESSION_INPUT_DBM, marker=".", markersize=4,
+        gain_axes.plot(input_dbm, output - input_dbm, marker=".", markersize=4,
                        color=line.get_color(), label=corner)
 
     for level, style in COMPRESSION_LIMITS_DBM.items():
