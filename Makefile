@@ -102,15 +102,14 @@ datasheet:
 
 # TOUCHSTONE FILES
 # One file a corner, named beitaperdriver_CORNER.s2p, in build/touchstone.
-# --corner puts the typical-only hand calculation at every corner, where it
-# misses, so signoff sim's exit status is printed and not acted on. The folder
-# is emptied first, and a run that wrote no file stops the copy.
-TOUCHSTONE_CORNERS := tt,ss_hot,ss_cold,ff_cold
+# signoff sim runs the sparam bench at its rows' own corners, which are the four
+# below, and judges the typical-only hand calculation at tt alone. A failed run
+# or a missed row stops the target, and so does a corner without its file.
+TOUCHSTONE_CORNERS := tt ss_hot ss_cold ff_cold
 
 touchstone: build
 	rm -rf build/touchstone
-	signoff sim $(CONFIG) sparam --corner $(TOUCHSTONE_CORNERS) -j 2 --out build/touchstone \
-	  || echo "signoff sim exited with an error"
-	for corner in $$(echo $(TOUCHSTONE_CORNERS) | tr , ' '); do \
+	signoff sim $(CONFIG) sparam -j 2 --out build/touchstone
+	for corner in $(TOUCHSTONE_CORNERS); do \
 	  cp build/touchstone/spec/sparam/$$corner/sparam.s2p build/touchstone/beitaperdriver_$$corner.s2p || exit 1; \
 	done
