@@ -16,7 +16,7 @@ iref vcc iref 100u
 * The envelope is the source's EMF, so each level is twice the amplitude of its
 * available power. Steps of 6 ns from 2 ns, with 0.1 ns ramps: -18 and -17 dBm
 * for the small-signal gain, then 1 dB steps from -7 to 0 dBm, which hold every
-* corner's compression point and 6 dBm output. The post reads the steps from
+* corner's compression point and its 6 dBm output. The post reads the steps from
 * this pwl in run.sp and stops if they differ in length.
 venvelope envelope 0 pwl(
 + 0 0  2n 0  2.1n 0.079621  8n 0.079621

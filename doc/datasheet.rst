@@ -151,8 +151,9 @@ Compression
 ~~~~~~~~~~~
 
 From the compression bench on the extracted core: one transient with a 10 GHz
-tone stepped through -18, -17, -12 and -9 dBm and then in 1 dB steps from -7 to
-2 dBm of available input power.
+tone stepped through -18 and -17 dBm and then in 1 dB steps from -7 to 2 dBm of
+available input power. The bench now stops at 0 dBm, which gives the same
+figures to the digits below at every corner.
 
 ===================================================  ===========  =====  ======  =======  =======
 Figure, 10 GHz                                       Limit        tt     ss_hot  ss_cold  ff_cold

@@ -271,6 +271,61 @@ a 14-step sweep, and the calibrate bench, the other large consumer (40
 transients of 93 s at tt), now uses KLU, which takes 51 s with the same
 figures.
 
+Compression bench still near its time-out
+-----------------------------------------
+
+In the clean-clone CI run on 8 cores, the 12-step compression bench took 12.4
+minutes at tt and 15.5 to 17.7 minutes at ss_hot of its 20 minute time-out.
+KLU had seemed no faster on this deck because ``option klu`` stood at the top
+of the control block, and every ``reset`` of the trim search puts back the
+deck's own solver, so the transient still ran on Sparse. With ``option klu``
+after the trim include, a 10 ns transient's factor time fell from 25 s to 4.3 s
+and the transient from 62 s to 29 s. The trim search's operating points keep
+the default solver.
+
+We measured each lever alone at tt with ngspice on the run's deck, KLU set
+after the trim include from the second row on. The machine was shared with two
+to six other simulations, so the iteration counts are the steadier measure.
+
+======================================  ==========  ==========  =========  ============
+Lever                                   Transient   Iterations  OP1dB      Vce to 6 dBm
+======================================  ==========  ==========  =========  ============
+today's deck, Sparse                    560 s       137142      8.329 dBm  1.8702 V
+KLU after the trim search               255 s       137118      8.329 dBm  1.8702 V
+only v(rf_out) saved (10 ns run)        30 s        14849       not run    not run
+3 ps maximum step                       223 s       112706      8.359 dBm  1.8701 V
+5 ns steps, 2 ns window after 3 ns      249 s       114837      8.355 dBm  1.8673 V
+10 steps, the last at 0 dBm             226 s       104637      8.329 dBm  1.8702 V
+======================================  ==========  ==========  =========  ============
+
+Saving one vector in place of 70 made no difference (29 s with all of them).
+The 3 ps step and the 5 ns steps were left out, because each moves the P1dB
+by 0.03 dB for less than a fifth of the time. The sweep now ends at 0 dBm, one
+step above the highest compression point (-1.90 dBm at ss_cold). The figures
+come from the steps below it, so they do not change. With the steps still 6 ns
+long and read in their last 2 ns, the windows are those of the old deck.
+
+Run side by side with ``signoff sim``, one corner a call, the old deck took 9.8
+minutes at tt and 12.3 minutes at ss_hot, and the new one 3.5 and 4.4 minutes,
+with the same OP1dB (8.329 and 7.763 dBm) and a Vce under drive of 1.8702 and
+1.8232 V (1.8230 V before). ss_cold took 3.7 minutes (8.331 dBm, 1.8854 V) and
+ff_cold 4.0 minutes (8.593 dBm, 1.9198 V).
+
+The steps do not settle completely in 6 ns. The mean base voltage of cell 1
+settles with a time constant of 3.5 to 3.8 ns at tt and about 2.8 ns at
+ss_hot, so a quarter to a third of its move is still to come when the window
+opens at 4 ns. The choke rings against the 20 pF output block after every step.
+In the -7 dBm step at tt its current swings by 0.6 mA and the collector line by
+40 mV, and neither has come to rest in the window.
+Steps of 12 ns read an OP1dB of 8.262 dBm at tt and 7.709 dBm at ss_hot in
+their last 2 ns, 0.07 and 0.05 dB below the 6 ns steps, and still falling by
+about 0.01 dB a ns. The rows keep their margin, but the stretch row at tt
+(8.33 dBm against 8 dBm) has less margin than it seems.
+
+The post now reads the steps from the envelope's pwl in the run's deck, so the
+schedule is written once. It stops when the steps differ in length, when a ramp
+outlasts the settle time or when the pwl does not start at zero.
+
 No operating point in some mismatch samples
 -------------------------------------------
 

@@ -7,7 +7,10 @@ from measure.thin_oxide import logical_lines
 
 LOAD_OHM = 50.0
 MIN_SAMPLES_PER_PERIOD = 32
-SPICE_SCALES = {"meg": 1e6, "mil": 25.4e-6, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
+SPICE_SCALES = {
+    "meg": 1e6, "mil": 25.4e-6, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9,
+    "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12,
+}
 SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[afpnumkgt])?[a-z]*")
 
 
