@@ -89,7 +89,7 @@ eye: build
 # CROSSED CORNERS
 # The specification's ranges crossed beyond the locked corners, with two mismatch samples
 CROSSED_CORNERS := ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs
-CROSSED_BENCHES := sparam compression mismatch comparator powerup calibrate
+CROSSED_BENCHES := sparam compression mismatch comparator powerup calibrate hold
 
 crossed: build
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 2 --out build/crossed

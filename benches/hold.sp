@@ -37,6 +37,7 @@ let corner_temp = v(temperature)
 * LAST CYCLE BEFORE DONE
 alterparam done = 0
 reset
+option noopiter
 op
 .include benches/cells_current.inc
 let searching = cells * 1000
@@ -49,6 +50,7 @@ echo "hold_balance_pct = $&balance_pct"
 * option temp takes effect at the next op, and reset would restore the corner's.
 alterparam done = 1
 reset
+option noopiter
 if corner_temp > 50
   option temp = 0
 else

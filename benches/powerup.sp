@@ -36,9 +36,13 @@ save v(xdut.xcomparator.load1) v(xdut.xcomparator.load2) v(xdut.xcomparator.cas1
 save v(xdut.xcomparator.pcas_mid) v(xdut.xcomparator.fold) v(xdut.xcomparator.out1) v(xdut.xcomparator.clamp_well)
 save v(xdut.xcomparator.clamp_ref) v(xdut.xcomparator.pbias) v(xdut.xcomparator.high) v(xdut.xcomparator.highb)
 save v(xdut.xdac.sfix) v(xdut.xdac.src5) v(xdut.xdac.src4) v(xdut.xdac.src3) v(xdut.xdac.src2) v(xdut.xdac.src1) v(xdut.xdac.src0)
-save v(xdut.rep) v(done) v(xdut.hold) v(xdut.hold_n)
+save v(xdut.rep) v(done) v(xdut.hold) v(xdut.hold_n) v(xdut.xbias.demit)
 * The run starts unpowered (uic), so no operating point is solved at zero supply
 tran 100p 1500n 0 1n uic
+
+* The dummy's follower loop also rests with no current, so its start-up is
+* shown by the dummy half's emitter at the end of the power-up reset
+meas tran dummy_emitter_v find v(xdut.xbias.demit) at=1000n
 
 set wr_singlescale
 set wr_vecnames

@@ -1,10 +1,15 @@
-* Trim search as the controller makes it, one bit a step from the reset code
+* Trim search as the controller makes it, one bit a step from the reset code.
+* Newton from a reset reaches the HBTs' self-heating NaN and then needs gmin
+* stepping at every corner, and in some mismatch samples it found no operating
+* point at all, so each op starts from gmin stepping (noopiter), which reset
+* clears and is set again.
 let code = 0
 let step = 32
 while step >= 1
   let trial = code + step
   alterparam code = $&trial
   reset
+  option noopiter
   op
   if v(cmp) < v(half)
     let code = trial
@@ -19,4 +24,5 @@ echo "trim_code = $&code"
 alterparam code = $&code
 alterparam done = 1
 reset
+option noopiter
 op
