@@ -361,7 +361,8 @@ calibrate bench. The start-up is now a detector, a PMOS copy of the sense at
 four times its current, against a 0.67 uA pull-down from nref. While the sense
 carries less than 0.17 uA a small PMOS kicks the diode's gate, and once the
 loop runs the detector pulls kick_n to vcc and the kick is off, so it adds no
-error. The loop is running 500 ns after the supplies.
+error. The power-up bench's row dummy_start reads the dummy half's emitter at
+the end of the 1 us power-up reset, so a loop that did not start fails it.
 
 Power-up from an unpowered circuit
 ----------------------------------
@@ -378,3 +379,79 @@ from that state with uic, so no operating point is solved at zero supply, and
 rshunt puts 1 Tohm from every node to gnd, which keeps the islands defined
 while the supplies ramp. The calibrate bench at tt then runs with no singular
 matrix, gmin step or NaN in its log and the same figures.
+
+Off replica above the card's Vce
+--------------------------------
+
+With the replica's bases at gnd and no current in it, its common-base devices
+let mid float up toward vcas, and the sparam bench's largest intrinsic Vce
+rose from 1.14 V to 1.75 V at tt, on the replica's off halves, over the 1.6 V
+row. A 10 uA sink from mid to gnd in hold (a switch on hold and a 100 kohm
+rhigh) keeps the common-base devices conducting, so mid sits a Vbe under
+vcas. The largest Vce is then 1.45 V at tt and 1.53 V at ff_cold, still on an
+off half, whose base is held at gnd.
+
+Hold shifter coming up in hold
+------------------------------
+
+The first shifter's latch had no preferred state, and hold reached 1.2 to
+1.7 V while the supplies ramped with done low, which would have switched the
+replica off during the power-up reset. Two 4 by 4 um gate capacitors, one from
+the latch to gnd and one from its complement to vcc, hold the latch in search
+while the supplies ramp. hold now stays under 4.3 mV for ramps of 100 ns to
+100 us and with vddd coming up 1 us after vcc.
+
+Reference sink cut at its cascode
+---------------------------------
+
+The comparator's reference sink was first cut at its cascode gate. As the
+300 um sink left saturation it gave about 1 pC of channel charge back to nref,
+which the DAC shares, and the cells' current dipped by 19% for 300 ns after
+done at tt. The sink now has a gate node of its own, joined to nref in search
+and pulled to gnd in hold, and the two switches rely on the shifter's order
+(hold_n falls before hold rises, and hold falls before hold_n rises), so they
+never conduct together. The dip is now 0.5% for under 100 ns. On leaving hold
+the gate takes about 15 pC from nref, which settles within 0.1 mV about 0.7 us
+after done falls, inside the 1 us reset that precedes a new search.
+
+Comparator output stage on leaving hold
+---------------------------------------
+
+A PMOS on hold_n that held pbias at vddd pushed pbias 70 mV above vddd as it
+turned off, and the charge of the switch on high drove high to -0.145 V, so
+the thin-oxide xpup saw 1.41 V at tt on leaving hold. The pbias switch is now
+an NMOS on hold, whose edge pulls pbias down, and the switch on high is of
+minimum size with a dummy on hold_n that takes its charge back. The largest
+thin-oxide voltage on leaving hold is 1.395 V at ff_cold.
+
+Operating points through gmin stepping
+--------------------------------------
+
+Every operating point of the trim search goes through gmin stepping at every
+corner, and the first one of each run prints the HBTs' self-heating NaN. We
+looked for the cause with single devices and the whole driver:
+
+- iref pushes 100 uA into the reference diode, which conducts nothing at 0 V,
+  so the first iteration meets a singular matrix and ngspice goes to gmin
+  stepping. A nodeset on nref removes that.
+- ngspice starts every VBIC junction at its critical voltage, about 20 mA in a
+  half, and with the card's thermal resistance (about 11 kK/W) the thermal
+  node runs away. One HBT at 85 C, or any HBT with Vbe exactly 0, reaches the
+  NaN, and holding its thermal node at 0 removes it. In the whole driver at
+  ss_hot, direct convergence needed all 112 thermal nodes held as well as the
+  base rails and mid nodes, which the extracted core's renamed devices do not
+  allow from a deck.
+- The PSP MOS model has no Newton step limiting, so the comparator's reference
+  branch cycles between two states from zero, and its decision node out1 must
+  climb from one clamp to the other, which takes 94 of the 100 iterations even
+  from the exact solution on the other side of the decision.
+
+Nodesets on the bias nodes with node damping took one or two of the seven
+trim steps a corner still into gmin stepping and sat at 45 to 90 of the 100
+iterations, so they were not adopted. The hold bench's first operating point
+found no solution at all in 2 of 40 mismatch samples (Newton reached the NaN,
+then gmin stepping, source stepping and the transient operating point all
+failed). Every operating point of the trim search and the hold bench now
+starts from gmin stepping (noopiter), as the mismatch bench's already did,
+which found a solution in every sample and halves the hold bench's run time.
+The NaN line stays in the logs and is not mended.

@@ -6,8 +6,9 @@ beitaperdriver model parameters, drive sweep of cell 4 at 10 GHz
 * current under drive barely moves vbias against the feed's 60 kohm.
 vcc_pa vcc_pa 0 {vdd}
 vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
 vbias vbias 0 {vbias_cal}
-xbias vcc vcc_pa 0 0 vbias vcas bias
+xbias vcc vcc_pa vddd 0 0 vbias vcas 0 bias
 
 * STEPPED TONE AT THE BASE TAP
 * 13 steps of 6 ns from 2 ns, the first two small-signal, then 1.5 dB apart from

@@ -3,6 +3,7 @@ beitaperdriver cascode base voltage against the common-base base current
 * SUPPLIES
 vcc vcc 0 {vdd}
 vcc_pa vcc_pa 0 {vdd}
+vddd vddd 0 {vddd}
 vnref nref 0 1.0
 idiode 0 vbias 2.6m
 
@@ -11,7 +12,7 @@ idiode 0 vbias 2.6m
 * when avalanche reverses it.
 ibase vcas 0 0
 
-xbias vcc vcc_pa 0 nref vbias vcas bias
+xbias vcc vcc_pa vddd 0 nref vbias vcas 0 bias
 
 .control
 dc ibase -600u 600u 10u

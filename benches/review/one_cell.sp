@@ -6,7 +6,8 @@ beitaperdriver cell 1 alone, divider, transconductance and delay
 .param vb=1.0
 vbias vbias 0 {vb}
 vsupply vcc 0 {vdd}
-xbias vcc vcc 0 0 bias_diode vcas bias
+vddd vddd 0 {vddd}
+xbias vcc vcc vddd 0 0 bias_diode vcas 0 bias
 vdiode bias_diode 0 1.0
 
 * DRIVE AND LOADS

@@ -1,6 +1,6 @@
 # beitaperdriver
 
-beitaperdriver is a 2 to 18 GHz non-uniform distributed modulator driver on IHP SG13G2, the last analog stage before an off-chip optical modulator. Four npn13G2 cascode cells of 12, 3, 2 and 1 cascode pairs sit between a 50 ohm base line and a collector line whose impedance tapers from 100 ohm at the dump to 50 ohm at the output, so every cell sees its optimum load and the same swing. A pair is two common-emitter npn13G2 halves of 0.61 mA, each with its own 170 ohm rppd emitter resistor and peaking cap, under one common-base npn13G2, and each cell takes its base bias through a ten-piece rppd feed and its signal through a series cap_cmim. A replica cell of 18 pairs, a 6-bit current DAC and a continuous-time comparator set the cells to 22 mA at power-up under a successive-approximation controller in SystemVerilog. A Python model of the lines and cells, with its parameters from block simulations at each corner, gives the gain ripple, group-delay ripple and compression and drives a PRBS eye record.
+beitaperdriver is a 2 to 18 GHz non-uniform distributed modulator driver on IHP SG13G2, the last analog stage before an off-chip optical modulator. Four npn13G2 cascode cells of 12, 3, 2 and 1 cascode pairs sit between a 50 ohm base line and a collector line whose impedance tapers from 100 ohm at the dump to 50 ohm at the output, so every cell sees its optimum load and the same swing. A pair is two common-emitter npn13G2 halves of 0.61 mA, each with its own 170 ohm rppd emitter resistor and peaking cap, under one common-base npn13G2, and each cell takes its base bias through a ten-piece rppd feed and its signal through a series cap_cmim. A replica cell of 18 pairs, a 6-bit current DAC and a continuous-time comparator set the cells to 22 mA at power-up under a successive-approximation controller in SystemVerilog. When the search is done the driver enters hold: a level shifter of thick-oxide devices switches the replica and every branch of the comparator off and the code is kept, and a base-current dummy draws from vbias what the replica's bases drew, so the cells' current does not move. Pulling rst_n low leaves hold, and the next search recalibrates from the reset code. A Python model of the lines and cells, with its parameters from block simulations at each corner, gives the gain ripple, group-delay ripple and compression and drives a PRBS eye record.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -17,6 +17,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
         vbias - one feed string per cell - cells and replica (18 pairs)
         replica current - comparator - cmp
  clk, rst_n, cmp - bias_cal (SystemVerilog) - code[5:0], done
+ done - hold_shifter - hold: replica and comparator off, dummy's sink on vbias
 ```
 
 ## Results
@@ -91,6 +92,7 @@ Each includes its locked limits file (the specification's corners and rows, kept
 | a missing via in cell 1's base riser | LVS of ndpa_core |
 | the base line's dump rppd drawn ten times too long (about 500 ohm) | the model's S21 (model_gain), which falls to 3.7 to 7.4 dB |
 | the controller taking cmp with the wrong sign | the controller's testbench (logic_bench) |
+| the dummy's sink mirroring the replica's 18 pairs instead of its 36 halves | the change of the cells' current into hold (hold_balance) |
 
 ## Use
 
@@ -113,7 +115,8 @@ make test             # the tests: pytest, then signoff run on every configurati
 | `make crossed` | each block's shortest bench at the crossed corners of benches/crossed.toml (doc/design_review.rst) |
 | `make eye` | the model's PRBS eye records at the four corners, results and eye plots in build/eye/ |
 | `make datasheet` | redraws the datasheet's plots in doc/ from build/signoff/beitaperdriver (the last `make test`) and build/eye |
-| `make touchstone` | one .s2p a corner of the sparam bench, build/touchstone/beitaperdriver_CORNER.s2p |
+| `make touchstone` | one .s2p a corner of the sparam bench, build/touchstone/beitaperdriver_CORNER.s2p; a failed run stops it |
+| `make recalibrate` | the controller and transistors at tt: calibration, hold, rst_n low for 1 us in hold, and a second search (doc/review_runs.md) |
 | `make logic`, `make flow` | the controller's testbench and reset test, and its stock OpenROAD flow, outside signoff |
 
 The power-up reset must be held for 1 us after the supplies are up, because the bias chain is still drifting by several percent 100 ns after them.
@@ -126,7 +129,7 @@ The power-up reset must be held for 1 us after the supplies are up, because the 
 | layout/ | ndpa_core.py, the KLayout script that draws the core |
 | rtl/ | bias_cal.sv, its d_cosim wrapper and the make fragment that builds it for Icarus |
 | flow/ | the OpenROAD flow's configuration, constraints and run script for bias_cal |
-| benches/ | the sign-off decks (sparam, compression, calibrate, mismatch, comparator, powerup, core), their Python posts, the model bench and its decks (model/), the controller's testbenches (logic/), the crossed corners, and review/ for the design-review benches |
+| benches/ | the sign-off decks (sparam, compression, calibrate, hold, mismatch, comparator, powerup, core) and the recalibration deck, their Python posts, the model bench and its decks (model/), the controller's testbenches (logic/), the crossed corners, and review/ for the design-review benches |
 | measure/ | S-parameters, group delay, Rollett K, compression, eye and device tables, with tests in tests/ |
 | model/ | ndpa.py, the hand calculation and the model of the tapered lines and cells |
 | signoff/ | the configurations, the locked limits and the pending list |
