@@ -18,6 +18,15 @@ iref. The controller bias_cal (SystemVerilog) runs a successive-approximation
 search on the comparator's decision, one bit every four clock cycles, and
 asserts done when the code is found. The target is 22 mA for the four cells.
 
+Once done is high the driver is in hold. A level shifter of thick-oxide devices
+(hold_shifter) turns done into hold and hold_n at vcc levels, which open the
+replica's feed, ground its bases and switch every branch of the comparator
+off, so the replica's 55 mW leave the supply and the code is kept. A
+base-current dummy then draws from vbias what the replica's 36 halves drew, so
+the bias diode and the cells do not move. Pulling rst_n low drops done at once,
+the replica and comparator come back during the reset, and the next search
+starts from the reset code.
+
 Block diagram
 -------------
 
@@ -36,6 +45,7 @@ Block diagram
    vbias --> one feed string a cell --> cells 1 to 4 and the replica, 18 pairs
    replica current --> comparator --> cmp
    clk, rst_n, cmp --> bias_cal --> code[5:0], done
+   done --> hold_shifter --> hold: replica and comparator off, dummy's sink on vbias
 
 Ports
 -----
@@ -55,9 +65,9 @@ rst_n      input      active-low reset, vddd levels
 done       output     high when calibration has finished, vddd levels
 =========  =========  ======================================================
 
-code[5:0] and cmp join bias_cal to the analog part. They are pins of the analog
-top level (circuits/beitaperdriver.spice), so a testbench can also set the code
-directly.
+code[5:0], cmp and done join bias_cal to the analog part. They are pins of the
+analog top level (circuits/beitaperdriver.spice), so a testbench can also set
+the code and the mode directly. cmp rests low in hold.
 
 Operating conditions
 --------------------
@@ -73,6 +83,7 @@ clk frequency                                  50            MHz
 Source and load impedance                      50            ohm
 Load capacitance (modulator pad)               80            fF
 rst_n held low after the supplies       1                    us
+rst_n held low to leave hold            1                    us
 ======================================  =====  =====  =====  ====
 
 The reset must be held for 1 us because the bias chain is still drifting by
@@ -113,16 +124,16 @@ Small signal
 ~~~~~~~~~~~~
 
 From the sparam bench (.sp from 0.1 to 40 GHz) on the extracted core, after the
-bench's own trim search.
+bench's own trim search and in hold, as the driver runs once calibrated.
 
 =====================================  ==========  ======  =======  =======  =======
 Figure, 2 to 18 GHz                    Limit       tt      ss_hot   ss_cold  ff_cold
 =====================================  ==========  ======  =======  =======  =======
-S21, lowest (dB)                       at least 9  12.03   10.70    11.26    12.52
-S11, highest (dB)                      at most -7  -20.03  -14.71   -15.57   -23.10
+S21, lowest (dB)                       at least 9  12.03   10.71    11.26    12.52
+S11, highest (dB)                      at most -7  -20.06  -14.78   -15.61   -23.10
 S22, highest (dB)                      at most -7  -9.65   -8.57    -8.67    -10.96
 Group-delay variation (ps)             at most 20  6.29    12.62    12.38    4.21
-Gain flatness, stretch (dB)            within 1    0.31    0.96     0.91     0.96
+Gain flatness, stretch (dB)            within 1    0.31    0.95     0.91     0.96
 S21 against the hand calculation (dB)  within 1    0.58    not run  not run  not run
 =====================================  ==========  ======  =======  =======  =======
 
@@ -136,24 +147,26 @@ Stability
 ~~~~~~~~~
 
 From the same sparam runs, on the extracted core. The bias has no feedback
-amplifier and no self-biased circuit, so the two-port figures are the only
-stability rows.
+amplifier, so the two-port figures are the only stability rows. Its one
+self-biased circuit, the base-current dummy's follower loop, has a start-up
+whose row is under Hold mode below. The largest Vce at the operating point is
+on an off half of the replica, whose base is held at gnd in hold.
 
 ================================================  ===========  =====  ======  =======  =======
 Figure                                            Limit        tt     ss_hot  ss_cold  ff_cold
 ================================================  ===========  =====  ======  =======  =======
-Rollett K, lowest, 0.1 to 40 GHz                  above 1      43.7   36.6    37.3     50.0
-abs(Delta), highest, 0.1 to 40 GHz                below 1      0.305  0.351   0.355    0.248
-Largest intrinsic Vce at the operating point (V)  at most 1.6  1.138  1.140   1.156    1.162
+Rollett K, lowest, 0.1 to 40 GHz                  above 1      43.7   36.7    37.3     50.0
+abs(Delta), highest, 0.1 to 40 GHz                below 1      0.305  0.350   0.355    0.248
+Largest intrinsic Vce at the operating point (V)  at most 1.6  1.453  1.395   1.299    1.530
 ================================================  ===========  =====  ======  =======  =======
 
 Compression
 ~~~~~~~~~~~
 
-From the compression bench on the extracted core: one transient with a 10 GHz
-tone stepped through -18 and -17 dBm and then in 1 dB steps from -7 to 2 dBm of
-available input power. The bench now stops at 0 dBm, which gives the same
-figures to the digits below at every corner.
+From the compression bench on the extracted core, in hold after its trim
+search: one transient with a 10 GHz tone stepped through -18 and -17 dBm and
+then in 1 dB steps from -7 to 0 dBm of available input power, 6 ns a step with
+the last 2 ns measured.
 
 ===================================================  ===========  =====  ======  =======  =======
 Figure, 10 GHz                                       Limit        tt     ss_hot  ss_cold  ff_cold
@@ -175,21 +188,24 @@ Calibration and power
 
 From the calibrate bench: the whole driver in transistors, ndpa_core extracted,
 with bias_cal in Icarus through d_cosim, from a 100 ns supply ramp through reset
-to done, over 10 fixed-seed mismatch samples at each corner. The current rows give the lowest and
-highest of the 10 samples. The matching rows are from the mismatch and
+to done and on into hold, over 10 fixed-seed mismatch samples at each corner.
+Done rises 27 cycles after the reset's release, near 1540 ns, and the current
+and power after calibration are averaged from 1700 to 1800 ns, in hold. The
+current rows give the lowest and highest of the 10 samples, and the power is
+that of the nominal run. The matching rows are from the mismatch and
 comparator benches with 100 samples at each corner, and the thin-oxide row is
 from the powerup bench.
 
 ==============================================  ============  ==============  ==============  ==============  ==============
 Figure                                          Limit         tt              ss_hot          ss_cold         ff_cold
 ==============================================  ============  ==============  ==============  ==============  ==============
-Cell current after calibration (mA)             20.9 to 23.1  21.73 to 22.24  21.81 to 22.15  21.84 to 22.18  21.79 to 22.16
-Cell current at the reset code (mA)             printed       21.94 to 23.32  21.01 to 22.22  21.51 to 22.82  22.65 to 24.13
+Cell current after calibration, in hold (mA)    20.9 to 23.1  CAL_TT          CAL_SSH         CAL_SSC         CAL_FFC
+Cell current at the reset code (mA)             printed       PRE_TT          PRE_SSH         PRE_SSC         PRE_FFC
 Calibration time, 50 MHz cycles                 at most 40    27              27              27              27
-Power from every supply, RF off (mW)            at most 125   121.01          not run         not run         not run
-Cells-to-replica ratio, sigma (%)               at most 1.1   0.521           0.506           0.502           0.525
-Comparator decision error, sigma (%)            at most 0.5   0.225           0.209           0.217           0.242
-Thin-oxide voltage, power-up and code step (V)  at most 1.65  1.211           1.093           1.176           1.326
+Power from every supply in hold, RF off (mW)    at most 125   PWR_TT          not run         not run         not run
+Cells-to-replica ratio, sigma (%)               at most 1.1   RAT_TT          RAT_SSH         RAT_SSC         RAT_FFC
+Comparator decision error, sigma (%)            at most 0.5   CMP_TT          CMP_SSH         CMP_SSC         CMP_FFC
+Thin-oxide voltage, power-up to hold (V)        at most 1.65  THN_TT          THN_SSH         THN_SSC         THN_FFC
 ==============================================  ============  ==============  ==============  ==============  ==============
 
 The cells-to-replica ratio meets the project's own row of 1.1% at every corner.
@@ -197,13 +213,63 @@ With units of one npn13G2 at 1.22 mA it missed that row (three recorded
 attempts, runs/attempts/replica_tracking-1 to -3); every unit is now a cascode
 pair of two half-current devices, which draw their areas apart at a lower
 sensitivity (runs/attempts/replica_tracking-4). Over 300 samples a corner
-(``make review``) its sigma is 0.53 to 0.55%. The comparator and thin-oxide
-rows judge schematic blocks.
+(``make review`` on commit f09d170, before the hold mode) its sigma was 0.53
+to 0.55%. The comparator and thin-oxide rows judge schematic blocks.
 
 .. figure:: calibration.png
 
    Cell current of every mismatch sample at the reset code (open) and after
-   calibration (filled), against the 20.9 to 23.1 mA window.
+   calibration, in hold (filled), against the 20.9 to 23.1 mA window.
+
+Hold mode
+~~~~~~~~~
+
+In hold the replica's feed switch (1600 um, 5 ohm at ss_hot, on hold_n) opens,
+its base rail is pulled to gnd (on hold), and a 10 uA sink on its mid node
+keeps the off halves under the card's Vce. Every branch of the comparator is
+cut, its reference sink included, and cmp rests low. The base-current dummy is
+one replica half at the replica's density, with its collector on vddd and its
+base fed from a copy of vbias made by two matched NMOS followers, which carry
+its base current. A PMOS mirror copies that current 36 times, one for each of
+the replica's halves, into a sink that a switch on hold joins to vbias. The
+follower loop is self-biased, so a detector kicks it while it carries no
+current. The comparator's reference sink is cut at a gate node of its own, in
+the order that the shifter gives (hold_n falls before hold rises), because its
+channel charge on nref otherwise dipped the cells by 19% for 300 ns.
+
+The figures are from the same sign-off run. Power in hold is from the
+calibrate bench's nominal run, the change into hold and the current at the
+other end of the temperature range from the hold bench (a DC bench that
+trims as the controller does, compares the last search step with hold, then
+moves the temperature with the code held), 10 samples a corner, and the
+dummy's start from the powerup bench.
+
+==================================================  ============  ==============  ==============  ==============  ==============
+Figure                                              Limit         tt              ss_hot          ss_cold         ff_cold
+==================================================  ============  ==============  ==============  ==============  ==============
+Power from every supply in hold, RF off (mW)        at most 70    PH_TT           PH_SSH          PH_SSC          PH_FFC
+Power during the search, trimmed code (mW)          printed       PS_TT           PS_SSH          PS_SSC          PS_FFC
+Change of the cells' current into hold (%)          within 0.5    BAL_TT          BAL_SSH         BAL_SSC         BAL_FFC
+Other end of the range                              none          85 C            0 C             85 C            85 C
+Cells' current there, code held, in hold (mA)       20.9 to 23.1  DR_TT           DR_SSH          DR_SSC          DR_FFC
+Dummy half's emitter at 1 us (V)                    at least 0.07 DS_TT           DS_SSH          DS_SSC          DS_FFC
+==================================================  ============  ==============  ==============  ==============  ==============
+
+The power during the search is from the review bench power (``signoff sim
+signoff/beitaperdriver.toml power``) at the trimmed code with done low, on
+commit RUN_COMMIT. The temperature moves the cells' current by about -0.9% at
+tt and +2.5% or -2.4% at the ss corners, the drift of the HBTs and resistors
+with the code held, which the calibration cannot follow. ngspice heats each
+device by its own dissipation only, so the die's cooling when the replica's
+55 mW leave it is not simulated; at a few kelvin and about 0.1% a kelvin it
+stays inside the 3% budget that the drift row leaves.
+
+Pulling rst_n low drops done at once. The replica, the comparator and the
+comparator's reference sink on nref need about 0.7 us to settle, inside the
+1 us reset that the operating conditions ask for. ``make recalibrate`` runs the
+calibrate deck at tt with rst_n pulled low for 1 us in hold: RECAL_TEXT. The
+controller's testbench repeats the case at six targets and finds the same
+code each time.
 
 Model and eye
 ~~~~~~~~~~~~~

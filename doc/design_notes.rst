@@ -454,4 +454,10 @@ then gmin stepping, source stepping and the transient operating point all
 failed). Every operating point of the trim search and the hold bench now
 starts from gmin stepping (noopiter), as the mismatch bench's already did,
 which found a solution in every sample and halves the hold bench's run time.
-The NaN line stays in the logs and is not mended.
+In the first clean-clone run of the hold mode the model's cells deck then lost
+its hold point at ss_cold with the sparse solver (gmin and source stepping
+failed, and the transient operating point left the cells at 0.09 mA, so the
+model read 42.6 dB off). KLU finds that point, but lost the hold point of one
+hold-bench sample in ten that the sparse solver finds, so the model decks ask
+the trim search for KLU and the other benches keep the sparse solver. The NaN
+line stays in the logs and is not mended.

@@ -265,6 +265,80 @@ from its schematic, and ``signoff run signoff/ndpa_core.toml`` (SIGNOFF PASS).
      - ``make review`` mismatch, 300 samples a corner on the extracted core:
        0.546% (tt), 0.529% (ss_hot), 0.527% (ss_cold), 0.551% (ff_cold).
 
+Review of release 0.3 and of the hold mode
+------------------------------------------
+
+H1 to H5 come from a reading of release 0.3 and of the plan's hold mode and
+drawn-block sections. H1, H2 and H5 belong to release 0.4, H3 and H4 to the
+release that draws the bias and calibration blocks. The results are from
+``signoff run signoff/beitaperdriver.toml`` in a clean clone of commit
+RUN_COMMIT, at tt, ss_hot, ss_cold and ff_cold, with ndpa_core taken from its
+extraction and every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - H1
+     - A dummy that mirrors one half's base current up by the replica's 18
+       pairs leaves half of the replica's 36 halves uncompensated, and the
+       cells rise into hold by 0.32% (ff_cold) to 1.78% (ss_hot).
+     - serious
+     - The dummy's sink copies one half's base current 36 times (6 and 6 in
+       two mirrors). The dummy draws its own base current through its
+       followers from vcc, not from vbias. The hold bench sums the
+       common-base collectors.
+     - hold_balance, 10 samples a corner: BAL_RANGE, against 0.5%.
+       hold_drift: DR_RANGE. The planted fault hold_dummy_pairs (the 18-pair
+       ratio) reads FAULT_TEXT and is caught.
+   * - H2
+     - Hold power at ff_cold with a dummy half from vcc and the comparator's
+       reference sink left on came to 70.1 mW, over the 70 mW row.
+     - serious
+     - Every comparator branch is cut in hold, its reference sink included,
+       and the dummy's collector runs from vddd.
+     - power_hold: PH_RANGE, the highest at ff_cold.
+   * - H3
+     - replica.spice has one mid node for its 18 common-base devices and no
+       peaking caps, so a layout drawn as the core's pair column does not
+       match it, and with the mids strapped the probes of replica_tracking
+       lose their names after extraction.
+     - serious
+     - For the release that draws the replica: replica.spice takes the core's
+       pair before it is drawn.
+     - Not built in this release. The hold mode adds a 10 uA sink on the one
+       mid node, which the drawn replica will need on every pair's mid.
+   * - H4
+     - The comparator's 11.36 ohm sense resistor makes 0.1 ohm of wire 0.88%
+       of the target, and a bus fed at one end adds about 1.9%, which
+       capacitance-only extraction cannot show.
+     - serious
+     - For the release that draws the comparator: a sense tap at every piece
+       through equal wires, with the drops computed from the drawn widths.
+     - Not built in this release.
+   * - H5
+     - The plan's table gave hold_n the wrong sense. A series switch gated by
+       it would tie vbias to gnd in hold and keep the replica off in a search.
+     - moderate
+     - hold is high in hold and hold_n low, and the circuit files name the
+       signal that gates every switch.
+     - calibrate at tt: trim code and cells in hold as in search (CAL_TT_TEXT),
+       27 cycles; hold and hold_n switch 6.85 and 1.07 ns after done in the
+       powerup bench at tt.
+
+Stretch rows at the crossed corners
+-----------------------------------
+
+The two stretch rows are printed at the four locked corners by the sign-off
+run (flatness FLAT_RANGE, output P1dB OP_RANGE). At the crossed corners,
+from ``make crossed`` below, flatness reads CROSS_FLAT and output P1dB
+CROSS_OP.
+
 Crossed corners
 ---------------
 

@@ -25,6 +25,7 @@ vport8 out4 0 dc 0 ac 1 portnum 8 z0 50
 xcore b1 b2 b3 b4 c1 c2 c3 c4 vbias vcas 0 ndpa_core
 
 .control
+set trim_klu
 .include benches/trim.inc
 let cells = (lfeed1#branch + lfeed2#branch + lfeed3#branch + lfeed4#branch) * 1000
 echo "cells_ma = $&cells"

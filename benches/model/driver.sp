@@ -20,6 +20,7 @@ cpad rf_out 0 80f
 xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp done beitaperdriver
 
 .control
+set trim_klu
 .include benches/trim.inc
 sp lin 1 10G 10G
 let s21 = S_2_1

@@ -1,4 +1,4 @@
-beitaperdriver supply power at the trimmed code, RF off
+beitaperdriver supply power at the trimmed code during the search, RF off
 .include circuits/beitaperdriver.spice
 .param code=32
 
@@ -20,23 +20,15 @@ cpad rf_out 0 80f
 xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp done beitaperdriver
 
 .control
-* Trim search as the controller makes it, one bit a step from the reset code
-let code = 0
-let step = 32
-while step >= 1
-  let trial = code + step
-  alterparam code = $&trial
-  reset
-  op
-  if v(cmp) < v(half)
-    let code = trial
-  end
-  let step = step / 2
-end
-alterparam code = $&code
+.include benches/trim.inc
+
+* SEARCH
+* The trim search ends in hold, and this bench takes the power with the
+* replica and comparator on, as in the search's last step
+alterparam done = 0
 reset
+option noopiter
 op
-echo "trim_code = $&code"
 
 * Currents at the operating point. Cells and replica are summed at their
 * common-base collectors, because the choke's branch current can break KCL by

@@ -22,42 +22,46 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The core (ndpa_core: the 18 cascode pairs with their emitter rppd and peaking caps, the series caps, the feed strings and the local vcas caps) is drawn, and every figure below that involves it is simulated on its extracted netlist (capacitance only). The lines, the choke, the bias, the DAC, the replica and the comparator stay schematic, as the plan has it. The figures are from `signoff run signoff/beitaperdriver.toml` as `bash .ci/run` runs it (through `make test`) in a clean clone of commit 20ae2d8, at the four locked corners (tt, ss_hot, ss_cold and ff_cold), and they are read from that run's build/signoff/beitaperdriver/spec/table.md and values.csv, and for the model's own figures from its run logs (spec/model/CORNER/command.log). That table reads "met on the schematic" for every row that simulates a circuit, because signoff marks a row schematic when any block of its bench has no layout; the run's netlist of ndpa_core is the extracted one (signoff/pending, extracted_status). `make typical` repeats the tt column of the main benches alone.
+The core (ndpa_core: the 18 cascode pairs with their emitter rppd and peaking caps, the series caps, the feed strings and the local vcas caps) is drawn, and every figure below that involves it is simulated on its extracted netlist (capacitance only). The lines, the choke, the bias, the DAC, the replica, the comparator and the hold shifter stay schematic, as the plan has it. The RF benches trim as the controller does and then take their figures in hold. The figures are from `signoff run signoff/beitaperdriver.toml` as `bash .ci/run` runs it (through `make test`) in a clean clone of commit RUN_COMMIT, at the four locked corners (tt, ss_hot, ss_cold and ff_cold), and they are read from that run's build/signoff/beitaperdriver/spec/table.md and values.csv, and for the model's own figures from its run logs (spec/model/CORNER/command.log). That table reads "met on the schematic" for every row that simulates a circuit, because signoff marks a row schematic when any block of its bench has no layout; the run's netlist of ndpa_core is the extracted one (signoff/pending, extracted_status). `make typical` repeats the tt column of the main benches alone.
 
 | Figure | Source | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| S21, lowest 2 to 18 GHz | extracted core | at least 9 dB | 12.03 dB | 10.70 dB (ss_hot) |
-| S11, highest 2 to 18 GHz | extracted core | at most -7 dB | -20.0 dB | -14.7 dB (ss_hot) |
+| S21, lowest 2 to 18 GHz | extracted core | at least 9 dB | 12.03 dB | 10.71 dB (ss_hot) |
+| S11, highest 2 to 18 GHz | extracted core | at most -7 dB | -20.1 dB | -14.8 dB (ss_hot) |
 | S22, highest 2 to 18 GHz | extracted core | at most -7 dB | -9.65 dB | -8.57 dB (ss_hot) |
 | Group-delay variation 2 to 18 GHz | extracted core | at most 20 ps | 6.3 ps | 12.6 ps (ss_hot) |
-| Rollett K, lowest 0.1 to 40 GHz | extracted core | above 1 | 43.7 | 36.6 (ss_hot) |
+| Rollett K, lowest 0.1 to 40 GHz | extracted core | above 1 | 43.7 | 36.7 (ss_hot) |
 | abs(Delta), highest 0.1 to 40 GHz | extracted core | below 1 | 0.31 | 0.36 (ss_cold) |
 | S21 against the hand calculation | extracted core | within 1 dB | 0.58 dB | tt only |
-| Output P1dB at 10 GHz | extracted core | at least 6 dBm | 8.33 dBm | 7.76 dBm (ss_hot) |
-| Cell current after calibration, 10 mismatch samples a corner | extracted core | 20.9 to 23.1 mA | 21.73 to 22.24 mA | 21.73 to 22.24 mA over all 40 samples |
-| Cell current at the reset code (spread, no limit) | extracted core | printed | 21.94 to 23.32 mA | 21.01 (ss_hot) to 24.13 mA (ff_cold) |
+| Output P1dB at 10 GHz | extracted core | at least 6 dBm | OP_TT dBm | OP_WORST dBm (ss_hot) |
+| Cell current after calibration, in hold, 10 mismatch samples a corner | extracted core | 20.9 to 23.1 mA | CAL_TT mA | CAL_ALL mA over all 40 samples |
+| Cell current at the reset code (spread, no limit) | extracted core | printed | PRE_TT mA | PRE_ALL |
 | Calibration cycles of 50 MHz | extracted core | at most 40 | 27 | 27 |
-| Power, RF off | extracted core | at most 125 mW | 121.01 mW | tt only |
-| Model S21 against the transistors at 10 GHz | model and extracted core | within 0.7 dB | 0.028 dB | 0.030 dB (ff_cold) |
+| Power in hold, RF off | extracted core | at most 125 mW | PWR_TT mW | tt only |
+| Model S21 against the transistors at 10 GHz | model and extracted core | within 0.7 dB | MODEL_TT dB | MODEL_WORST |
 | Failed checks of the controller's testbench | RTL | 0 | 0 | no corner |
 | Outputs unknown after reset | RTL | 0 | 0 | no corner |
 | Routing violations of the stock OpenROAD flow | layout of bias_cal | 0 | 0 | no corner |
 | Worst setup and hold slack, slow and fast, 5% derate | layout of bias_cal | at least 0 ns | 7.815 and 0.130 ns | no corner |
 | Gain flatness (stretch) | extracted core | within 1 dB | 0.31 dB | 0.96 dB (ff_cold) |
-| Output P1dB (stretch) | extracted core | at least 8 dBm | 8.33 dBm | 7.76 dBm (ss_hot), missed |
+| Output P1dB (stretch) | extracted core | at least 8 dBm | OP_TT dBm | OP_WORST dBm (ss_hot), missed |
 
 The project's own rows, from the same run at the four corners:
 
 | Figure | Source | Limit | Result |
 |---|---|---|---|
-| Largest intrinsic Vce of every npn13G2 at the operating point | extracted core | at most 1.6 V | 1.162 V (ff_cold) |
-| Largest terminal Vce of the RF devices up to 6 dBm out | extracted core | at most 2.0 V | 1.920 V (ff_cold) |
-| Largest voltage across a thin-oxide MOS from power-up through a code step | schematic | at most 1.65 V | 1.326 V (ff_cold) |
-| Sigma of the comparator's decision error, 100 mismatch samples a corner | schematic | at most 0.5% | 0.242% (ff_cold) |
-| Model S21, lowest 2 to 18 GHz | model | at least 9 dB | 10.73 dB (ss_hot) |
-| Sigma of the cells-to-replica ratio, 100 mismatch samples a corner | extracted core | at most 1.1% | 0.525% (ff_cold) |
+| Largest intrinsic Vce of every npn13G2 at the operating point | extracted core | at most 1.6 V | VCEOP (ff_cold, an off replica half) |
+| Largest terminal Vce of the RF devices up to 6 dBm out | extracted core | at most 2.0 V | VCEDR (ff_cold) |
+| Largest voltage across a thin-oxide MOS from power-up through a code step and hold | schematic | at most 1.65 V | THN (ff_cold) |
+| Sigma of the comparator's decision error, 100 mismatch samples a corner | schematic | at most 0.5% | CMPW (ff_cold) |
+| Model S21, lowest 2 to 18 GHz | model | at least 9 dB | MODELGAIN (ss_hot) |
+| Sigma of the cells-to-replica ratio, 100 mismatch samples a corner | extracted core | at most 1.1% | RATW |
+| Power in hold, RF off | extracted core | at most 70 mW | PH_ALL |
+| Change of the cells' current into hold, 10 mismatch samples a corner | extracted core | within 0.5% | BAL_ALL |
+| Cells' current in hold with the code held at the other end of the temperature range, 10 samples a corner | extracted core | 20.9 to 23.1 mA | DR_ALL |
+| Base-current dummy's emitter 1 us after the supplies start (its loop has started) | schematic | at least 0.07 V | DS_ALL |
 
-The replica's tracking missed its row with units of one npn13G2 at 1.22 mA (1.075 to 1.135%, three recorded attempts in runs/attempts/replica_tracking-1 to -3), because each unit's current followed its drawn area with a slope of about 0.31 near high injection. Every unit is now a cascode pair of two half-current devices, which draw their areas apart at a lower slope (runs/attempts/replica_tracking-4), and the ratio's sigma is 0.50 to 0.53% over 100 samples and 0.53 to 0.55% over 300 samples a corner (`make review`, doc/review_runs.md).
+The replica's tracking missed its row with units of one npn13G2 at 1.22 mA (1.075 to 1.135%, three recorded attempts in runs/attempts/replica_tracking-1 to -3), because each unit's current followed its drawn area with a slope of about 0.31 near high injection. Every unit is now a cascode pair of two half-current devices, which draw their areas apart at a lower slope (runs/attempts/replica_tracking-4), and the ratio's sigma is RAT_RANGE over 100 samples a corner in the run above, and was 0.53 to 0.55% over 300 samples a corner before the hold mode (`make review` on f09d170, doc/review_runs.md).
 
 ![S-parameters and group delay at the four corners](doc/sparam.png)
 
