@@ -108,14 +108,15 @@ Results
 The transistor, model-agreement, controller and flow figures are from
 ``signoff run signoff/beitaperdriver.toml`` and the layout figures from
 ``signoff run signoff/ndpa_core.toml``, both as ``bash .ci/run`` runs them in
-a clean clone of commit 20ae2d8, read from their spec/table.md and
+a clean clone of commit 6016988, read from their spec/table.md and
 spec/values.csv, and for the model's own figures from the model bench's logs
 (spec/model/CORNER/command.log). In that run ndpa_core is simulated from its
-extracted layout (capacitance only), and the lines, choke, bias, DAC, replica
-and comparator are schematics. signoff's table reads "met on the schematic"
-for every row that simulates a circuit, because one block of each bench has
-no layout. The eye figures are from ``make eye`` on commit f09d170, whose
-model figures equal those of the sign-off run. The plots are drawn by ``make
+extracted layout (capacitance only), and the lines, choke, bias, DAC, replica,
+comparator and hold shifter are schematics. signoff's table reads "met on the
+schematic" for every row that simulates a circuit, because one block of each
+bench has no layout. The eye figures are from ``make eye`` on commit f09d170,
+before the hold mode, and were not run again; the model's figures there were
+within 0.01 dB and 0.1 ps of those below. The plots are drawn by ``make
 datasheet`` from these runs. A corner marked "not run" is one that the
 specification does not ask for (power at typical, the hand calculation with
 typical element values).
@@ -171,9 +172,9 @@ the last 2 ns measured.
 ===================================================  ===========  =====  ======  =======  =======
 Figure, 10 GHz                                       Limit        tt     ss_hot  ss_cold  ff_cold
 ===================================================  ===========  =====  ======  =======  =======
-Output P1dB (dBm)                                    at least 6   8.33   7.76    8.33     8.59
-Input P1dB, available power (dBm)                    printed      -2.80  -1.91   -1.90    -3.79
-Largest terminal Vce of the RF devices to 6 dBm (V)  at most 2.0  1.870  1.823   1.885    1.920
+Output P1dB (dBm)                                    at least 6   8.32   7.76    8.32     8.59
+Input P1dB, available power (dBm)                    printed      -2.81  -1.92   -1.91    -3.80
+Largest terminal Vce of the RF devices to 6 dBm (V)  at most 2.0  1.851  1.770   1.856    1.913
 ===================================================  ===========  =====  ======  =======  =======
 
 The stretch row asks for an output P1dB of at least 8 dBm.
@@ -199,13 +200,13 @@ from the powerup bench.
 ==============================================  ============  ==============  ==============  ==============  ==============
 Figure                                          Limit         tt              ss_hot          ss_cold         ff_cold
 ==============================================  ============  ==============  ==============  ==============  ==============
-Cell current after calibration, in hold (mA)    20.9 to 23.1  CAL_TT          CAL_SSH         CAL_SSC         CAL_FFC
-Cell current at the reset code (mA)             printed       PRE_TT          PRE_SSH         PRE_SSC         PRE_FFC
+Cell current after calibration, in hold (mA)    20.9 to 23.1  21.88 to 22.13          21.89 to 22.13         21.85 to 22.19         21.85 to 22.19
+Cell current at the reset code (mA)             printed       21.94 to 23.33          21.03 to 22.25         21.52 to 22.83         22.65 to 24.14
 Calibration time, 50 MHz cycles                 at most 40    27              27              27              27
-Power from every supply in hold, RF off (mW)    at most 125   PWR_TT          not run         not run         not run
-Cells-to-replica ratio, sigma (%)               at most 1.1   RAT_TT          RAT_SSH         RAT_SSC         RAT_FFC
-Comparator decision error, sigma (%)            at most 0.5   CMP_TT          CMP_SSH         CMP_SSC         CMP_FFC
-Thin-oxide voltage, power-up to hold (V)        at most 1.65  THN_TT          THN_SSH         THN_SSC         THN_FFC
+Power from every supply in hold, RF off (mW)    at most 125   65.07          not run         not run         not run
+Cells-to-replica ratio, sigma (%)               at most 1.1   0.568          0.552         0.549         0.568
+Comparator decision error, sigma (%)            at most 0.5   0.225          0.209         0.217         0.242
+Thin-oxide voltage, power-up to hold (V)        at most 1.65  1.228          1.134         1.241         1.347
 ==============================================  ============  ==============  ==============  ==============  ==============
 
 The cells-to-replica ratio meets the project's own row of 1.1% at every corner.
@@ -247,19 +248,20 @@ dummy's start from the powerup bench.
 ==================================================  ============  ==============  ==============  ==============  ==============
 Figure                                              Limit         tt              ss_hot          ss_cold         ff_cold
 ==================================================  ============  ==============  ==============  ==============  ==============
-Power from every supply in hold, RF off (mW)        at most 70    PH_TT           PH_SSH          PH_SSC          PH_FFC
-Power during the search, trimmed code (mW)          printed       PS_TT           PS_SSH          PS_SSC          PS_FFC
-Change of the cells' current into hold (%)          within 0.5    BAL_TT          BAL_SSH         BAL_SSC         BAL_FFC
+Power from every supply in hold, RF off (mW)        at most 70    65.07           61.83          61.93          68.54
+Power during the search, trimmed code (mW)          printed       121.79           115.75          115.39          128.07
+Change of the cells' current into hold (%)          within 0.5    -0.047 to +0.024          -0.148 to -0.023         -0.100 to -0.008         +0.013 to +0.058
 Other end of the range                              none          85 C            0 C             85 C            85 C
-Cells' current there, code held, in hold (mA)       20.9 to 23.1  DR_TT           DR_SSH          DR_SSC          DR_FFC
-Dummy half's emitter at 1 us (V)                    at least 0.07 DS_TT           DS_SSH          DS_SSC          DS_FFC
+Cells' current there, code held, in hold (mA)       20.9 to 23.1  21.71 to 21.96           22.44 to 22.77          21.28 to 21.67          21.86 to 22.25
+Dummy half's emitter at 1 us (V)                    at least 0.07 0.108           0.114          0.115          0.099
 ==================================================  ============  ==============  ==============  ==============  ==============
 
 The power during the search is from the review bench power (``signoff sim
 signoff/beitaperdriver.toml power``) at the trimmed code with done low, on
-commit RUN_COMMIT. The temperature moves the cells' current by about -0.9% at
-tt and +2.5% or -2.4% at the ss corners, the drift of the HBTs and resistors
-with the code held, which the calibration cannot follow. ngspice heats each
+commit 6016988. Moving the temperature with the code held changes the cells'
+current by -0.77 to -0.97% at tt, +2.40 to +2.69% from ss_hot to 0 C, -2.32
+to -2.60% from ss_cold to 85 C and -0.08 to +0.34% at ff_cold, the drift of
+the HBTs and resistors, which the calibration cannot follow. ngspice heats each
 device by its own dissipation only, so the die's cooling when the replica's
 55 mW leave it is not simulated; at a few kelvin and about 0.1% a kelvin it
 stays inside the 3% budget that the drift row leaves.
@@ -267,7 +269,7 @@ stays inside the 3% budget that the drift row leaves.
 Pulling rst_n low drops done at once. The replica, the comparator and the
 comparator's reference sink on nref need about 0.7 us to settle, inside the
 1 us reset that the operating conditions ask for. ``make recalibrate`` runs the
-calibrate deck at tt with rst_n pulled low for 1 us in hold: RECAL_TEXT. The
+calibrate deck at tt with rst_n pulled low for 1 us in hold: the first search and the one after the reset both end on code 26, and the cells carry 21.94 mA in hold after each. The
 controller's testbench repeats the case at six targets and finds the same
 code each time.
 
@@ -287,16 +289,16 @@ transistors' row and the agreement.
 ============================================  ==========  =====  ======  =======  =======
 Figure                                        Limit       tt     ss_hot  ss_cold  ff_cold
 ============================================  ==========  =====  ======  =======  =======
-S21 of the transistors at 10 GHz (dB)         printed     12.17  10.71   11.27    13.43
-S21 of the model at 10 GHz (dB)               printed     12.20  10.73   11.29    13.46
-Model against the transistors at 10 GHz (dB)  within 0.7  0.028  0.024   0.023    0.030
-S21 of the model, lowest 2 to 18 GHz (dB)     at least 9  12.08  10.73   11.29    12.57
-Flatness of the model, 2 to 18 GHz (dB)       printed     0.28   0.95    0.90     0.94
-Group-delay variation of the model (ps)       printed     6.35   12.74   12.50    4.26
+S21 of the transistors at 10 GHz (dB)         printed     12.17  10.72   11.27    13.43
+S21 of the model at 10 GHz (dB)               printed     12.20  10.74   11.29    13.46
+Model against the transistors at 10 GHz (dB)  within 0.7  0.028  0.024   0.023    0.031
+S21 of the model, lowest 2 to 18 GHz (dB)     at least 9  12.09  10.73   11.29    12.57
+Flatness of the model, 2 to 18 GHz (dB)       printed     0.28   0.94    0.90     0.94
+Group-delay variation of the model (ps)       printed     6.35   12.73   12.50    4.26
 Output P1dB of the model (dBm)                printed     8.83   8.11    8.71     9.20
 ============================================  ==========  =====  ======  =======  =======
 
-The model's output P1dB lies 0.34 to 0.61 dB above the transistors', because
+The model's output P1dB lies 0.35 to 0.61 dB above the transistors', because
 the one-cell sweep sees a resistive load and no line, so the collector swing
 of the real taps is not in the curve.
 

@@ -272,7 +272,7 @@ H1 to H5 come from a reading of release 0.3 and of the plan's hold mode and
 drawn-block sections. H1, H2 and H5 belong to release 0.4, H3 and H4 to the
 release that draws the bias and calibration blocks. The results are from
 ``signoff run signoff/beitaperdriver.toml`` in a clean clone of commit
-RUN_COMMIT, at tt, ss_hot, ss_cold and ff_cold, with ndpa_core taken from its
+6016988, at tt, ss_hot, ss_cold and ff_cold, with ndpa_core taken from its
 extraction and every other block from its schematic.
 
 .. list-table::
@@ -293,16 +293,16 @@ extraction and every other block from its schematic.
        two mirrors). The dummy draws its own base current through its
        followers from vcc, not from vbias. The hold bench sums the
        common-base collectors.
-     - hold_balance, 10 samples a corner: BAL_RANGE, against 0.5%.
-       hold_drift: DR_RANGE. The planted fault hold_dummy_pairs (the 18-pair
-       ratio) reads FAULT_TEXT and is caught.
+     - hold_balance, 10 samples a corner: -0.148 to +0.058% over all 40 samples, against 0.5%.
+       hold_drift: 21.28 to 22.77 mA over all 40 samples. The planted fault hold_dummy_pairs (the 18-pair
+       ratio) reads +0.30 to +1.53% over its 40 samples, 30 of them outside the window, and is caught.
    * - H2
      - Hold power at ff_cold with a dummy half from vcc and the comparator's
        reference sink left on came to 70.1 mW, over the 70 mW row.
      - serious
      - Every comparator branch is cut in hold, its reference sink included,
        and the dummy's collector runs from vddd.
-     - power_hold: PH_RANGE, the highest at ff_cold.
+     - power_hold: 61.83 to 68.54 mW, the highest at ff_cold.
    * - H3
      - replica.spice has one mid node for its 18 common-base devices and no
        peaking caps, so a layout drawn as the core's pair column does not
@@ -327,7 +327,7 @@ extraction and every other block from its schematic.
      - moderate
      - hold is high in hold and hold_n low, and the circuit files name the
        signal that gates every switch.
-     - calibrate at tt: trim code and cells in hold as in search (CAL_TT_TEXT),
+     - calibrate at tt: trim code and cells in hold as in search (code 26 and 21.94 mA in hold at tt in the recalibration run),
        27 cycles; hold and hold_n switch 6.85 and 1.07 ns after done in the
        powerup bench at tt.
 
@@ -335,7 +335,7 @@ Stretch rows at the crossed corners
 -----------------------------------
 
 The two stretch rows are printed at the four locked corners by the sign-off
-run (flatness FLAT_RANGE, output P1dB OP_RANGE). At the crossed corners,
+run (flatness 0.31 to 0.96 dB, output P1dB 7.76 to 8.59 dBm). At the crossed corners,
 from ``make crossed`` below, flatness reads CROSS_FLAT and output P1dB
 CROSS_OP.
 

@@ -204,14 +204,9 @@ def steps_from_pwl(time, envelope, frequency, settle_time, resistance=LOAD_OHM):
     of unequal length, a step without a flat part, a ramp that outlasts the
     settle time or a level at or below zero raise.
     """
-    time = np.asarray(time, dtype=float)
-    envelope = np.asarray(envelope, dtype=float)
-    if time.ndim != 1 or time.shape != envelope.shape or len(time) < 3:
-        raise CompressionError("pwl times and values must be 1-D arrays of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(envelope))):
-        raise CompressionError("non-finite pwl point")
-    if np.any(np.diff(time) <= 0):
-        raise CompressionError("pwl time is not strictly increasing")
+    time, envelope = _check_waveform(time, envelope)
+    if len(time) < 3:
+        raise CompressionError("a pwl of fewer than three points holds no step")
     if envelope[0] != 0.0:
         raise CompressionError(f"pwl starts at {envelope[0]:g}, not at zero")
 

@@ -22,7 +22,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The core (ndpa_core: the 18 cascode pairs with their emitter rppd and peaking caps, the series caps, the feed strings and the local vcas caps) is drawn, and every figure below that involves it is simulated on its extracted netlist (capacitance only). The lines, the choke, the bias, the DAC, the replica, the comparator and the hold shifter stay schematic, as the plan has it. The RF benches trim as the controller does and then take their figures in hold. The figures are from `signoff run signoff/beitaperdriver.toml` as `bash .ci/run` runs it (through `make test`) in a clean clone of commit RUN_COMMIT, at the four locked corners (tt, ss_hot, ss_cold and ff_cold), and they are read from that run's build/signoff/beitaperdriver/spec/table.md and values.csv, and for the model's own figures from its run logs (spec/model/CORNER/command.log). That table reads "met on the schematic" for every row that simulates a circuit, because signoff marks a row schematic when any block of its bench has no layout; the run's netlist of ndpa_core is the extracted one (signoff/pending, extracted_status). `make typical` repeats the tt column of the main benches alone.
+The core (ndpa_core: the 18 cascode pairs with their emitter rppd and peaking caps, the series caps, the feed strings and the local vcas caps) is drawn, and every figure below that involves it is simulated on its extracted netlist (capacitance only). The lines, the choke, the bias, the DAC, the replica, the comparator and the hold shifter stay schematic, as the plan has it. The RF benches trim as the controller does and then take their figures in hold. The figures are from `signoff run signoff/beitaperdriver.toml` as `bash .ci/run` runs it (through `make test`) in a clean clone of commit 6016988, at the four locked corners (tt, ss_hot, ss_cold and ff_cold), and they are read from that run's build/signoff/beitaperdriver/spec/table.md and values.csv, and for the model's own figures from its run logs (spec/model/CORNER/command.log). That table reads "met on the schematic" for every row that simulates a circuit, because signoff marks a row schematic when any block of its bench has no layout; the run's netlist of ndpa_core is the extracted one (signoff/pending, extracted_status). `make typical` repeats the tt column of the main benches alone.
 
 | Figure | Source | Limit | tt | Worst corner |
 |---|---|---|---|---|
@@ -33,35 +33,37 @@ The core (ndpa_core: the 18 cascode pairs with their emitter rppd and peaking ca
 | Rollett K, lowest 0.1 to 40 GHz | extracted core | above 1 | 43.7 | 36.7 (ss_hot) |
 | abs(Delta), highest 0.1 to 40 GHz | extracted core | below 1 | 0.31 | 0.36 (ss_cold) |
 | S21 against the hand calculation | extracted core | within 1 dB | 0.58 dB | tt only |
-| Output P1dB at 10 GHz | extracted core | at least 6 dBm | OP_TT dBm | OP_WORST dBm (ss_hot) |
-| Cell current after calibration, in hold, 10 mismatch samples a corner | extracted core | 20.9 to 23.1 mA | CAL_TT mA | CAL_ALL mA over all 40 samples |
-| Cell current at the reset code (spread, no limit) | extracted core | printed | PRE_TT mA | PRE_ALL |
+| Output P1dB at 10 GHz | extracted core | at least 6 dBm | 8.32 dBm | 7.76 dBm (ss_hot) |
+| Cell current after calibration, in hold, 10 mismatch samples a corner | extracted core | 20.9 to 23.1 mA | 21.88 to 22.13 mA | 21.85 to 22.19 mA over all 40 samples |
+| Cell current at the reset code (spread, no limit) | extracted core | printed | 21.94 to 23.33 mA | 21.03 (ss_hot) to 24.14 mA (ff_cold) |
 | Calibration cycles of 50 MHz | extracted core | at most 40 | 27 | 27 |
-| Power in hold, RF off | extracted core | at most 125 mW | PWR_TT mW | tt only |
-| Model S21 against the transistors at 10 GHz | model and extracted core | within 0.7 dB | MODEL_TT dB | MODEL_WORST |
+| Power in hold, RF off | extracted core | at most 125 mW | 65.07 mW | tt only |
+| Model S21 against the transistors at 10 GHz | model and extracted core | within 0.7 dB | 0.028 dB | 0.031 dB (ff_cold) |
 | Failed checks of the controller's testbench | RTL | 0 | 0 | no corner |
 | Outputs unknown after reset | RTL | 0 | 0 | no corner |
 | Routing violations of the stock OpenROAD flow | layout of bias_cal | 0 | 0 | no corner |
 | Worst setup and hold slack, slow and fast, 5% derate | layout of bias_cal | at least 0 ns | 7.815 and 0.130 ns | no corner |
 | Gain flatness (stretch) | extracted core | within 1 dB | 0.31 dB | 0.96 dB (ff_cold) |
-| Output P1dB (stretch) | extracted core | at least 8 dBm | OP_TT dBm | OP_WORST dBm (ss_hot), missed |
+| Output P1dB (stretch) | extracted core | at least 8 dBm | 8.32 dBm | 7.76 dBm (ss_hot), missed |
 
 The project's own rows, from the same run at the four corners:
 
 | Figure | Source | Limit | Result |
 |---|---|---|---|
-| Largest intrinsic Vce of every npn13G2 at the operating point | extracted core | at most 1.6 V | VCEOP (ff_cold, an off replica half) |
-| Largest terminal Vce of the RF devices up to 6 dBm out | extracted core | at most 2.0 V | VCEDR (ff_cold) |
-| Largest voltage across a thin-oxide MOS from power-up through a code step and hold | schematic | at most 1.65 V | THN (ff_cold) |
-| Sigma of the comparator's decision error, 100 mismatch samples a corner | schematic | at most 0.5% | CMPW (ff_cold) |
-| Model S21, lowest 2 to 18 GHz | model | at least 9 dB | MODELGAIN (ss_hot) |
-| Sigma of the cells-to-replica ratio, 100 mismatch samples a corner | extracted core | at most 1.1% | RATW |
-| Power in hold, RF off | extracted core | at most 70 mW | PH_ALL |
-| Change of the cells' current into hold, 10 mismatch samples a corner | extracted core | within 0.5% | BAL_ALL |
-| Cells' current in hold with the code held at the other end of the temperature range, 10 samples a corner | extracted core | 20.9 to 23.1 mA | DR_ALL |
-| Base-current dummy's emitter 1 us after the supplies start (its loop has started) | schematic | at least 0.07 V | DS_ALL |
+| Largest intrinsic Vce of every npn13G2 at the operating point | extracted core | at most 1.6 V | 1.530 V (ff_cold, an off replica half) |
+| Largest terminal Vce of the RF devices up to 6 dBm out | extracted core | at most 2.0 V | 1.913 V (ff_cold) |
+| Largest voltage across a thin-oxide MOS from power-up through a code step and hold | schematic | at most 1.65 V | 1.347 V (ff_cold) |
+| Sigma of the comparator's decision error, 100 mismatch samples a corner | schematic | at most 0.5% | 0.242% (ff_cold) |
+| Model S21, lowest 2 to 18 GHz | model | at least 9 dB | 10.73 dB (ss_hot) |
+| Sigma of the cells-to-replica ratio, 100 mismatch samples a corner | extracted core | at most 1.1% | 0.568% (tt) |
+| Power in hold, RF off | extracted core | at most 70 mW | 68.54 mW (ff_cold), 65.07 mW at tt |
+| Change of the cells' current into hold, 10 mismatch samples a corner | extracted core | within 0.5% | -0.148 to +0.058% over all 40 samples |
+| Cells' current in hold with the code held at the other end of the temperature range, 10 samples a corner | extracted core | 20.9 to 23.1 mA | 21.28 to 22.77 mA over all 40 samples |
+| Base-current dummy's emitter 1 us after the supplies start (its loop has started) | schematic | at least 0.07 V | 0.099 to 0.115 V |
 
-The replica's tracking missed its row with units of one npn13G2 at 1.22 mA (1.075 to 1.135%, three recorded attempts in runs/attempts/replica_tracking-1 to -3), because each unit's current followed its drawn area with a slope of about 0.31 near high injection. Every unit is now a cascode pair of two half-current devices, which draw their areas apart at a lower slope (runs/attempts/replica_tracking-4), and the ratio's sigma is RAT_RANGE over 100 samples a corner in the run above, and was 0.53 to 0.55% over 300 samples a corner before the hold mode (`make review` on f09d170, doc/review_runs.md).
+The replica's tracking missed its row with units of one npn13G2 at 1.22 mA (1.075 to 1.135%, three recorded attempts in runs/attempts/replica_tracking-1 to -3), because each unit's current followed its drawn area with a slope of about 0.31 near high injection. Every unit is now a cascode pair of two half-current devices, which draw their areas apart at a lower slope (runs/attempts/replica_tracking-4), and the ratio's sigma is 0.55 to 0.57% over 100 samples a corner in the run above, and was 0.53 to 0.55% over 300 samples a corner before the hold mode (`make review` on f09d170, doc/review_runs.md).
+
+Hold takes the replica's 52 to 58 mW and the comparator off the supplies. At the trimmed code with done low the driver draws 121.79 mW at tt and 128.07 mW at ff_cold (the review bench power, `signoff sim signoff/beitaperdriver.toml power` on commit 6016988), and in hold 65.07 and 68.54 mW. The hold bench trims as the controller does, compares the cells' current in the last search step with hold, and then moves the temperature to the other end of the range with the code held; the base-current dummy keeps the change into hold within 0.15%, and the drift over temperature (-0.77 to -0.97% at tt, +2.40 to +2.69% from ss_hot to 0 C, -2.32 to -2.60% from ss_cold to 85 C, -0.08 to +0.34% at ff_cold) is that of the HBTs and resistors with a fixed code. `make recalibrate` pulls rst_n low for 1 us in hold at tt, and the second search ends on the same code (26) as the first.
 
 ![S-parameters and group delay at the four corners](doc/sparam.png)
 
@@ -69,7 +71,7 @@ S-parameters (S21 solid, S11 dotted, S22 dashed) and group delay of the sparam b
 
 ## Model
 
-model/ndpa.py holds the hand calculation and the model in one set of equations: the lines as ABCD sections with the Q 15 inductor, each cell as a two-port admittance (input, transfer, reverse and output) at its taps, the 80 fF pad, and a memoryless compression curve. The model bench (benches/driver_model.py, a command bench) takes every parameter from block simulations at the corner being judged: each line element alone at 10 GHz, the four cells' admittances on the extracted core at the calibrated bias (trim search as the controller makes it, then .sp from 1 MHz to 100 GHz), and a 10 GHz drive sweep of cell 4 into its 600 ohm share of the taper. It also simulates the whole driver's S21 at 10 GHz and compares. In the run above, the model's S21 at 10 GHz is within 0.023 to 0.030 dB of the transistors', its lowest S21 from 2 to 18 GHz is 10.73 to 12.57 dB (transistors 10.70 to 12.52 dB), its group-delay variation 4.3 to 12.7 ps (transistors 4.2 to 12.6 ps), and its output P1dB 8.11 to 9.20 dBm, 0.34 to 0.61 dB above the transistors', because the one-cell curve sees a resistive load and no line.
+model/ndpa.py holds the hand calculation and the model in one set of equations: the lines as ABCD sections with the Q 15 inductor, each cell as a two-port admittance (input, transfer, reverse and output) at its taps, the 80 fF pad, and a memoryless compression curve. The model bench (benches/driver_model.py, a command bench) takes every parameter from block simulations at the corner being judged: each line element alone at 10 GHz, the four cells' admittances on the extracted core at the calibrated bias (trim search as the controller makes it, then .sp from 1 MHz to 100 GHz), and a 10 GHz drive sweep of cell 4 into its 600 ohm share of the taper. It also simulates the whole driver's S21 at 10 GHz and compares. In the run above, the model's S21 at 10 GHz is within 0.023 to 0.031 dB of the transistors', its lowest S21 from 2 to 18 GHz is 10.73 to 12.57 dB (transistors 10.71 to 12.52 dB), its group-delay variation 4.3 to 12.7 ps (transistors 4.2 to 12.6 ps), and its output P1dB 8.11 to 9.20 dBm, 0.35 to 0.61 dB above the transistors', because the one-cell curve sees a resistive load and no line. The model bench trims with the driver in hold, as the other RF benches do.
 
 `make eye` drives one period of PRBS15 (and PRBS7) at 25 and 32 Gb/s through the model at the four corners, with 10 ps edges and the drive of a tone at the model's input P1dB, and writes an eye plot into each run folder. The datasheet gives its figures from the run on commit f09d170. The PRBS15 eyes are nearly closed by baseline wander (165 to 307 mV high, 2.3 to 5.0 ps wide), because the on-chip DC blocks, choke and series caps put the driver's low-frequency corners near 0.1 GHz. PRBS7 eyes are open (1.23 to 1.42 V high, 27.8 to 36.2 ps wide), and the group-delay ripple adds at most 0.66 ps of jitter there. A system that must pass long runs needs its DC block and choke off chip.
 

@@ -47,6 +47,14 @@ By default the core is simulated from its extraction, as in CI, and `make review
 - vcas_rail writes a copy of circuits/ndpa_core.spice (subcircuit ndpa_core_rail) in which the vcas devices of cells 2 to 4 sit on nodes of their own, each reached from the core's vcas pin through 0.15 nH, and runs a copy of benches/sparam.sp on it with 10 MHz steps. The rail's resonance with the local caps is narrow and the sparam bench's 0.1 GHz steps can step over it.
 - The former item parts (rppd alone or npn13G2 alone mismatched) has no counterpart, because a signoff sample draws the mismatch of every part.
 
+## Hold mode runs
+
+On commit 6016988 (the hold mode, the core extracted), outside CI:
+
+- `make recalibrate` (the recalibrate bench at tt): the controller calibrates from power-up, done rises at 1540 ns, rst_n is pulled low in hold from 1810 to 2810 ns, and the second search raises done at 3340 ns. Both searches end on code 26, 0 codes apart (the limit is one step), and the cells carry 21.94 mA in hold after each.
+- The review bench power at the trimmed code with done low, four corners (`signoff sim signoff/beitaperdriver.toml power --corner tt,ss_hot,ss_cold,ff_cold`): 121.79 mW at tt (replica 54.83 mW), 115.75 mW at ss_hot, 115.39 mW at ss_cold and 128.07 mW at ff_cold (replica 57.64 mW). In hold the calibrate bench reads 65.07, 61.83, 61.93 and 68.54 mW in the sign-off run of the same commit.
+- `make review` was not run again on the hold mode. The code sweep, settling and comparator decks run in search (done low), and their circuits in search differ from those below only by the replica's feed switch, the dummy and the comparator's hold switches.
+
 ## Current results
 
 From `make review REVIEW_JOBS=4` on the tree of commit 048979a (cascode pairs, 25 fF peaking caps, the core extracted), every bench at tt, ss_hot, ss_cold and ff_cold unless stated; the later commits change only comments in these decks. The mismatch bench was run again with `signoff sim signoff/beitaperdriver.toml mismatch --samples 300 -j 7` on the deck of commit f09d170, because two ss_hot samples of the first run found no operating point (design notes).
