@@ -328,7 +328,7 @@ extraction and every other block from its schematic.
      - hold is high in hold and hold_n low, and the circuit files name the
        signal that gates every switch.
      - calibrate at tt: trim code and cells in hold as in search (code 26 and 21.94 mA in hold at tt in the recalibration run),
-       27 cycles; hold and hold_n switch 6.85 and 1.07 ns after done in the
+       27 cycles; hold and hold_n switch 6.85 and 1.06 ns after done in the
        powerup bench at tt.
 
 Stretch rows at the crossed corners
@@ -336,8 +336,10 @@ Stretch rows at the crossed corners
 
 The two stretch rows are printed at the four locked corners by the sign-off
 run (flatness 0.31 to 0.96 dB, output P1dB 7.76 to 8.59 dBm). At the crossed corners,
-from ``make crossed`` below, flatness reads CROSS_FLAT and output P1dB
-CROSS_OP.
+from ``make crossed`` below, flatness reads 0.90 dB (ss_cold_high), 1.01 dB
+(ff_hot_low), 1.20 dB (ss_hot_bcs) and 0.94 dB (ff_cold_wcs), so it is missed
+at ff_hot_low and ss_hot_bcs, and output P1dB reads 8.35, 8.07, 7.24 and
+9.08 dBm, missed at ss_hot_bcs.
 
 Crossed corners
 ---------------
@@ -347,9 +349,10 @@ specification's ranges that the locked corners leave out. The corners are in
 benches/crossed.toml, which includes signoff/beitaperdriver.toml, and ``make
 crossed`` runs them with ``signoff sim`` and two mismatch samples besides the
 nominal run. The core is taken from its extraction. The figures below are
-from ``make crossed`` on commit 20ae2d8 (cascode pairs, 12-step compression
-sweep), nominal runs unless stated; the comparator error is the range over the
-two samples.
+from ``make crossed`` on commit 6016988 (the hold mode), nominal runs unless
+stated. The calibrated current, the power in hold and the comparator error
+are the range over the nominal run and the two samples (the comparator's over
+the samples), and the hold columns are the range over the two samples.
 
 .. list-table::
    :header-rows: 1
@@ -358,43 +361,48 @@ two samples.
      - Process, supply, temperature, passives
      - S21 min, S11, S22, K
      - OP1dB
-     - Calibrated cells, cycles, power
+     - Calibrated cells in hold, cycles, power in hold
+     - Change into hold, cells at the other temperature
      - Comparator error, thin oxide
    * - ss_cold_high
      - ss, 2.625 V, 0 C, wcs
      - 11.28 dB, -15.8 dB, -8.67 dB, 37.8
      - 8.35 dBm
-     - 22.05 to 22.22 mA, 27, 127.1 mW
-     - 0.16 to 0.29%, 1.167 V
+     - 21.93 to 22.23 mA, 27, 68.19 to 68.95 mW
+     - +0.00 to +0.01%, 21.38 to 21.69 mA
+     - 0.16 to 0.29%, 1.247 V
    * - ff_hot_low
      - ff, 2.375 V, 85 C, bcs
      - 11.84 dB, -22.5 dB, -10.85 dB, 49.9
-     - 8.09 dBm
-     - 22.09 to 22.15 mA, 27, 114.7 mW
-     - 0.22 to 0.29%, 1.325 V
+     - 8.07 dBm
+     - 21.83 to 22.30 mA, 27, 61.52 to 62.71 mW
+     - +0.02%, 22.07 to 22.21 mA
+     - 0.22 to 0.29%, 1.334 V
    * - ss_hot_bcs
      - ss, 2.375 V, 85 C, bcs passives, wcs HBT
-     - no operating point (see below)
-     - 7.26 dBm
-     - 22.06 to 22.11 mA, 27, 115.8 mW
-     - 0.22 to 0.27%, 1.095 V
+     - 10.70 dB, -18.2 dB, -10.87 dB, 40.9
+     - 7.24 dBm
+     - 21.86 to 22.08 mA, 27, 62.01 to 62.50 mW
+     - -0.04%, 22.43 to 22.79 mA
+     - 0.22 to 0.27%, 1.131 V
    * - ff_cold_wcs
      - ff, 2.625 V, 0 C, wcs passives, bcs HBT
      - 12.15 dB, -18.3 dB, -8.65 dB, 44.9
-     - 9.09 dBm
-     - 22.11 to 22.14 mA, 27, 126.9 mW
-     - 0.15 to 0.30%, 1.326 V
+     - 9.08 dBm
+     - 21.99 to 22.14 mA, 27, 68.18 to 68.43 mW
+     - +0.05%, 21.89 to 22.19 mA
+     - 0.15 to 0.30%, 1.352 V
 
-What failed: the sparam bench found no operating point at ss_hot_bcs. Its
-trim search stopped on the first ``op`` with 'timestep too small' on a
-common-emitter half (xce1_16), as some ss_hot mismatch samples did before the
-mismatch deck started from gmin stepping (design notes). Starting from gmin
-stepping did not help here (the transient operating point ran past 10
-minutes), so the case is listed, not mended. The compression bench's first
-mismatch sample at ss_hot_bcs passed its 20 minute time-out while the CI run
-of the same commit shared the machine, and its second sample gave 7.31 dBm.
-No other block stopped working, and no binding row was missed where it was
-measured. The lowest OP1dB is 7.26 dBm at ss_hot_bcs, where the stretch row
-(8 dBm) is missed. The power at 2.625 V reaches 127.1 mW, which the
-specification does not limit (it states power at typical, where it is
-121.01 mW). The gain flatness stretch row reads up to 1.01 dB (ff_hot_low).
+What failed: the compression bench's first mismatch sample at ff_hot_low
+found no operating point in hold after its trim search (gmin stepping, source
+stepping and the transient operating point all failed, design notes), so that
+sample gave no figure; the nominal run and the other sample did. The sparam
+bench at ss_hot_bcs, which found no operating point in release 0.3, completed
+in the nominal run and both samples. Every operating point of every run still
+goes through gmin stepping and prints the HBTs' self-heating NaN once, which
+is not mended (design notes, Operating points through gmin stepping). No
+other block stopped working, and no binding or project row was missed where
+it was measured. The lowest OP1dB is 7.24 dBm at ss_hot_bcs (7.18 dBm in a
+sample), where the stretch row (8 dBm) is missed, as it is at ss_hot. The
+power in hold at 2.625 V reaches 68.95 mW (ss_cold_high), under the 70 mW of
+the project's row, which is judged at the locked corners.
