@@ -327,9 +327,10 @@ extraction and every other block from its schematic.
      - moderate
      - hold is high in hold and hold_n low, and the circuit files name the
        signal that gates every switch.
-     - calibrate at tt: trim code and cells in hold as in search (code 26 and 21.94 mA in hold at tt in the recalibration run),
-       27 cycles; hold and hold_n switch 6.85 and 1.06 ns after done in the
-       powerup bench at tt.
+     - calibrate at tt: 65.07 mW and 27 cycles in the sign-off run, and
+       ``make recalibrate`` ends both searches on code 26 with 21.94 mA in
+       hold. In the powerup bench at tt hold rises 6.85 ns and hold_n falls
+       1.06 ns after done.
 
 Stretch rows at the crossed corners
 -----------------------------------
