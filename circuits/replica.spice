@@ -1,8 +1,8 @@
 .subckt replica vbias vcas rep gnd hold hold_n
 
 * HOLD SWITCHES
-* The feed switch is on while hold_n is high, during a search. Its 5 ohm at
-* ss_hot is 0.15% of the 3.3 kohm feed, which the cells' feeds do not have.
+* The feed switch is on while hold_n is high, during a search. Its 5.7 ohm at
+* ss_hot is 0.17% of the 3.3 kohm feed, which the cells' feeds do not have.
 * The base switch is on while hold is high, so no current flows in hold. With
 * no current mid would float up to vcas and leave 1.75 V across the halves, so
 * a 10 uA sink keeps the common-base devices on and mid a Vbe under vcas.

@@ -197,17 +197,17 @@ that of the nominal run. The matching rows are from the mismatch and
 comparator benches with 100 samples at each corner, and the thin-oxide row is
 from the powerup bench.
 
-==============================================  ============  ==============  ==============  ==============  ==============
-Figure                                          Limit         tt              ss_hot          ss_cold         ff_cold
-==============================================  ============  ==============  ==============  ==============  ==============
-Cell current after calibration, in hold (mA)    20.9 to 23.1  21.88 to 22.13          21.89 to 22.13         21.85 to 22.19         21.85 to 22.19
-Cell current at the reset code (mA)             printed       21.94 to 23.33          21.03 to 22.25         21.52 to 22.83         22.65 to 24.14
-Calibration time, 50 MHz cycles                 at most 40    27              27              27              27
-Power from every supply in hold, RF off (mW)    at most 125   65.07          not run         not run         not run
-Cells-to-replica ratio, sigma (%)               at most 1.1   0.568          0.552         0.549         0.568
-Comparator decision error, sigma (%)            at most 0.5   0.225          0.209         0.217         0.242
-Thin-oxide voltage, power-up to hold (V)        at most 1.65  1.228          1.134         1.241         1.347
-==============================================  ============  ==============  ==============  ==============  ==============
+============================================  ============  ==============  ==============  ==============  ==============
+Figure                                        Limit         tt              ss_hot          ss_cold         ff_cold
+============================================  ============  ==============  ==============  ==============  ==============
+Cell current after calibration, in hold (mA)  20.9 to 23.1  21.88 to 22.13  21.89 to 22.13  21.85 to 22.19  21.85 to 22.19
+Cell current at the reset code (mA)           printed       21.94 to 23.33  21.03 to 22.25  21.52 to 22.83  22.65 to 24.14
+Calibration time, 50 MHz cycles               at most 40    27              27              27              27
+Power from every supply in hold, RF off (mW)  at most 125   65.07           not run         not run         not run
+Cells-to-replica ratio, sigma (%)             at most 1.1   0.568           0.552           0.549           0.568
+Comparator decision error, sigma (%)          at most 0.5   0.225           0.209           0.217           0.242
+Thin-oxide voltage, power-up to hold (V)      at most 1.65  1.228           1.134           1.241           1.347
+============================================  ============  ==============  ==============  ==============  ==============
 
 The cells-to-replica ratio meets the project's own row of 1.1% at every corner.
 With units of one npn13G2 at 1.22 mA it missed that row (three recorded
@@ -225,9 +225,9 @@ to 0.55%. The comparator and thin-oxide rows judge schematic blocks.
 Hold mode
 ~~~~~~~~~
 
-In hold the replica's feed switch (1600 um, 5 ohm at ss_hot, on hold_n) opens,
-its base rail is pulled to gnd (on hold), and a 10 uA sink on its mid node
-keeps the off halves under the card's Vce. Every branch of the comparator is
+In hold the replica's feed switch (1600 um, about 6 ohm at ss_hot, on hold_n)
+opens, its base rail is pulled to gnd (on hold), and a 10 uA sink on its mid
+node keeps the off halves under the card's Vce. Every branch of the comparator is
 cut, its reference sink included, and cmp rests low. The base-current dummy is
 one replica half at the replica's density, with its collector on vddd and its
 base fed from a copy of vbias made by two matched NMOS followers, which carry
@@ -245,16 +245,16 @@ trims as the controller does, compares the last search step with hold, then
 moves the temperature with the code held), 10 samples a corner, and the
 dummy's start from the powerup bench.
 
-==================================================  ============  ==============  ==============  ==============  ==============
-Figure                                              Limit         tt              ss_hot          ss_cold         ff_cold
-==================================================  ============  ==============  ==============  ==============  ==============
-Power from every supply in hold, RF off (mW)        at most 70    65.07           61.83          61.93          68.54
-Power during the search, trimmed code (mW)          printed       121.79           115.75          115.39          128.07
-Change of the cells' current into hold (%)          within 0.5    -0.047 to +0.024          -0.148 to -0.023         -0.100 to -0.008         +0.013 to +0.058
-Other end of the range                              none          85 C            0 C             85 C            85 C
-Cells' current there, code held, in hold (mA)       20.9 to 23.1  21.71 to 21.96           22.44 to 22.77          21.28 to 21.67          21.86 to 22.25
-Dummy half's emitter at 1 us (V)                    at least 0.07 0.108           0.114          0.115          0.099
-==================================================  ============  ==============  ==============  ==============  ==============
+=============================================  =============  ================  ================  ================  ================
+Figure                                         Limit          tt                ss_hot            ss_cold           ff_cold
+=============================================  =============  ================  ================  ================  ================
+Power from every supply in hold, RF off (mW)   at most 70     65.07             61.83             61.93             68.54
+Power during the search, trimmed code (mW)     printed        121.79            115.75            115.39            128.07
+Change of the cells' current into hold (%)     within 0.5     -0.047 to +0.024  -0.148 to -0.023  -0.100 to -0.008  +0.013 to +0.058
+Other end of the range                         none           85 C              0 C               85 C              85 C
+Cells' current there, code held, in hold (mA)  20.9 to 23.1   21.71 to 21.96    22.44 to 22.77    21.28 to 21.67    21.86 to 22.25
+Dummy half's emitter at 1 us (V)               at least 0.07  0.108             0.114             0.115             0.099
+=============================================  =============  ================  ================  ================  ================
 
 The power during the search is from the review bench power (``signoff sim
 signoff/beitaperdriver.toml power``) at the trimmed code with done low, on
@@ -269,9 +269,10 @@ stays inside the 3% budget that the drift row leaves.
 Pulling rst_n low drops done at once. The replica, the comparator and the
 comparator's reference sink on nref need about 0.7 us to settle, inside the
 1 us reset that the operating conditions ask for. ``make recalibrate`` runs the
-calibrate deck at tt with rst_n pulled low for 1 us in hold: the first search and the one after the reset both end on code 26, and the cells carry 21.94 mA in hold after each. The
-controller's testbench repeats the case at six targets and finds the same
-code each time.
+recalibrate deck at tt, which pulls rst_n low for 1 us in hold. The first
+search and the one after the reset both end on code 26, and the cells carry
+21.94 mA in hold after each. The controller's testbench repeats the case at
+six targets and finds the code within one step each time.
 
 Model and eye
 ~~~~~~~~~~~~~
