@@ -406,4 +406,4 @@ Touchstone files
 
 ``make touchstone`` writes the S-parameters of the sparam bench at every corner
 into build/touchstone/beitaperdriver_CORNER.s2p (0.1 to 40 GHz, 50 ohm), on the
-extracted core after the trim search.
+extracted core after the trim search, in hold. A failed run stops the target.
