@@ -30,7 +30,7 @@ let held = 0
 let searching = 0
 let corner_temp = 0
 .include benches/trim.inc
-.include benches/cells_current.inc
+.include benches/currents.inc
 let held = cells * 1000
 let corner_temp = v(temperature)
 
@@ -39,7 +39,7 @@ alterparam done = 0
 reset
 option noopiter
 op
-.include benches/cells_current.inc
+.include benches/currents.inc
 let searching = cells * 1000
 let balance_pct = 100 * (held / searching - 1)
 echo "search_current_ma = $&searching"
@@ -57,7 +57,7 @@ else
   option temp = 85
 end
 op
-.include benches/cells_current.inc
+.include benches/currents.inc
 let drifted = cells * 1000
 let drift_pct = 100 * (drifted / held - 1)
 let other_temp = v(temperature)

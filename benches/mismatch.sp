@@ -30,8 +30,7 @@ op
 * Cells and replica are summed at their common-base collectors. The choke's
 * branch current is avoided because after gmin stepping it broke KCL by up to
 * 2.6 mA in some samples.
-.include benches/cells_current.inc
-let replica = @q.xdut.xreplica.xcb_1.qnpn13g2[ic] + @q.xdut.xreplica.xcb_2.qnpn13g2[ic] + @q.xdut.xreplica.xcb_3.qnpn13g2[ic] + @q.xdut.xreplica.xcb_4.qnpn13g2[ic] + @q.xdut.xreplica.xcb_5.qnpn13g2[ic] + @q.xdut.xreplica.xcb_6.qnpn13g2[ic] + @q.xdut.xreplica.xcb_7.qnpn13g2[ic] + @q.xdut.xreplica.xcb_8.qnpn13g2[ic] + @q.xdut.xreplica.xcb_9.qnpn13g2[ic] + @q.xdut.xreplica.xcb_10.qnpn13g2[ic] + @q.xdut.xreplica.xcb_11.qnpn13g2[ic] + @q.xdut.xreplica.xcb_12.qnpn13g2[ic] + @q.xdut.xreplica.xcb_13.qnpn13g2[ic] + @q.xdut.xreplica.xcb_14.qnpn13g2[ic] + @q.xdut.xreplica.xcb_15.qnpn13g2[ic] + @q.xdut.xreplica.xcb_16.qnpn13g2[ic] + @q.xdut.xreplica.xcb_17.qnpn13g2[ic] + @q.xdut.xreplica.xcb_18.qnpn13g2[ic]
+.include benches/currents.inc
 let ratio_pct = 100 * (cells / 18) / (replica / 18)
 echo "ratio_pct = $&ratio_pct"
 .endc
