@@ -4,7 +4,7 @@ CONFIG := signoff/beitaperdriver.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := sparam compression calibrate
 
-.PHONY: all build layout nodesets test signoff typical review crossed recalibrate logic flow eye datasheet touchstone clean
+.PHONY: all build layout test signoff typical review crossed recalibrate logic flow eye datasheet touchstone clean
 
 all: build
 
@@ -16,11 +16,6 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 layout:
 	$(PYTHON_EXE) layout/ndpa_core.py build/layout/ndpa_core.gds
-
-# THERMAL NODESETS
-# benches/thermal/ is generated from the circuits and committed
-nodesets:
-	python3 benches/thermal_nodes.py
 
 # CONTROLLER
 logic:

@@ -22,7 +22,6 @@ rs3 b3 0 50
 rs4 b4 0 50
 
 xcore b1 b2 b3 b4 c1 c2 c3 c4 vbias vcas 0 ndpa_core
-.include benches/thermal/xcore.inc
 
 .control
 * Bisection on vbias for 22 mA in the four cells (1.22 mA a pair)
@@ -33,7 +32,6 @@ repeat 24
   let trial = (low + high) / 2
   alterparam vb = $&trial
   reset
-  .include benches/op_start.inc
   op
   let total = i(vm1) + i(vm2) + i(vm3) + i(vm4)
   if total > target
@@ -44,7 +42,6 @@ repeat 24
 end
 alterparam vb = $&trial
 reset
-.include benches/op_start.inc
 op
 let cells_ma = (i(vm1) + i(vm2) + i(vm3) + i(vm4)) * 1000
 let vbias_v = v(vbias)

@@ -18,7 +18,6 @@ rload rf_out 0 50
 cpad rf_out 0 80f
 
 xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp done beitaperdriver
-.include benches/thermal/xdut.inc
 
 * The corner's temperature, read back to choose the other end of the range
 btemperature temperature 0 v=temper
@@ -38,7 +37,7 @@ let corner_temp = v(temperature)
 * LAST CYCLE BEFORE DONE
 alterparam done = 0
 reset
-.include benches/op_start.inc
+option noopiter
 op
 .include benches/currents.inc
 let searching = cells * 1000
@@ -51,7 +50,7 @@ echo "hold_balance_pct = $&balance_pct"
 * option temp takes effect at the next op, and reset would restore the corner's.
 alterparam done = 1
 reset
-.include benches/op_start.inc
+option noopiter
 if corner_temp > 50
   option temp = 0
 else

@@ -18,10 +18,13 @@ rload rf_out 0 50
 cpad rf_out 0 80f
 
 xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp done beitaperdriver
-.include benches/thermal/xdut.inc
 
 .control
-.include benches/op_start.inc
+* Some ss_hot samples of the pairs' core found no operating point: the first
+* Newton iteration ends with ngspice's warning on the self-heating devices'
+* power, and gmin and source stepping then fail. noopiter starts from gmin
+* stepping at once.
+option noopiter
 op
 
 * Cells and replica are summed at their common-base collectors. The choke's

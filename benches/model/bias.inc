@@ -14,8 +14,6 @@ iref vcc iref 100u
 * The same blocks and nets as in beitaperdriver, without the lines
 xdac vcc vddd 0 iref nref code5 code4 code3 code2 code1 code0 vbias dac
 xbias vcc vcc_pa vddd 0 nref vbias vcas hold bias
-.include benches/thermal/xbias.inc
 xreplica vbias vcas rep 0 hold hold_n replica
-.include benches/thermal/xreplica.inc
 xcomparator vcc vddd 0 nref rep cmp hold hold_n comparator
 xshifter vcc vddd 0 done hold hold_n hold_shifter

@@ -23,7 +23,6 @@ vport7 out3 0 dc 0 ac 1 portnum 7 z0 50
 vport8 out4 0 dc 0 ac 1 portnum 8 z0 50
 
 xcore b1 b2 b3 b4 c1 c2 c3 c4 vbias vcas 0 ndpa_core
-.include benches/thermal/xcore.inc
 
 .control
 set trim_klu

@@ -13,10 +13,8 @@ idiode 0 vbias 2.6m
 ibase vcas 0 0
 
 xbias vcc vcc_pa vddd 0 nref vbias vcas 0 bias
-.include benches/thermal/xbias.inc
 
 .control
-.include benches/op_start.inc
 dc ibase -600u 600u 10u
 let drop = v(vcc_pa) - v(vcas)
 meas dc pushed when drop = 0.3

@@ -17,7 +17,6 @@ rload rf_out 0 50
 cpad rf_out 0 80f
 
 xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp done beitaperdriver
-.include benches/thermal/xdut.inc
 
 .control
 shell rm -f sweep.txt
@@ -25,7 +24,6 @@ let code = 0
 while code < 64
   alterparam code = $&code
   reset
-  .include benches/op_start.inc
   op
 
   * Cells and replica are summed at their common-base collectors, because the

@@ -8,7 +8,6 @@ vbias vbias 0 {vb}
 vsupply vcc 0 {vdd}
 vddd vddd 0 {vddd}
 xbias vcc vcc vddd 0 0 bias_diode vcas 0 bias
-.include benches/thermal/xbias.inc
 vdiode bias_diode 0 1.0
 
 * DRIVE AND LOADS
@@ -22,16 +21,13 @@ vm3 vcc c3 0
 vm4 vcc c4 0
 
 xcore b1 b2 b3 b4 c1 c2 c3 c4 vbias vcas 0 ndpa_core
-.include benches/thermal/xcore.inc
 
 .control
-.include benches/op_start.inc
 dc vbias 0.8 1.6 0.002
 meas dc vset when i(vm1)=14.667m
 let bias_point = vset
 alterparam vb = $&bias_point
 reset
-.include benches/op_start.inc
 op
 let unit_ma = i(vm1) / 12 * 1000
 let vbias_v = v(vbias)

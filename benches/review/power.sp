@@ -18,7 +18,6 @@ rload rf_out 0 50
 cpad rf_out 0 80f
 
 xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp done beitaperdriver
-.include benches/thermal/xdut.inc
 
 .control
 .include benches/trim.inc
@@ -28,7 +27,7 @@ xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp
 * replica and comparator on, as in the search's last step
 alterparam done = 0
 reset
-.include benches/op_start.inc
+option noopiter
 op
 
 * Currents at the operating point. Cells and replica are summed at their

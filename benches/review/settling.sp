@@ -32,12 +32,10 @@ rload rf_out 0 50
 cpad rf_out 0 80f
 
 xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp done beitaperdriver
-.include benches/thermal/xdut.inc
 
 .control
 * The drop across the sense resistors follows the replica current
 save v(vcc) v(xdut.rep) v(xdut.nref)
-.include benches/op_start.inc
 tran 0.2n 1000n
 let sense = v(vcc) - v(xdut.rep)
 meas tran low find sense at=199n

@@ -19,7 +19,6 @@ vc3 vcc_pa c3 dc 0 ac 0
 vc4 vcc_pa c4 dc 0 ac 0
 
 xcore b1 b2 b3 b4 c1 c2 c3 c4 vbias vcas 0 ndpa_core
-.include benches/thermal/xcore.inc
 
 .control
 * Bisection on vbias for 1.22 mA a pair
@@ -29,7 +28,6 @@ repeat 24
   let trial = (low + high) / 2
   alterparam vb = $&trial
   reset
-  .include benches/op_start.inc
   op
   if i(vc1) + i(vc2) + i(vc3) + i(vc4) > 21.96e-3
     let high = trial
@@ -39,7 +37,6 @@ repeat 24
 end
 alterparam vb = $&trial
 reset
-.include benches/op_start.inc
 
 * Base taps driven, collectors at AC ground
 ac lin 1 10e9 10e9
