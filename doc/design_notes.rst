@@ -461,3 +461,22 @@ model read 42.6 dB off). KLU finds that point, but lost the hold point of one
 hold-bench sample in ten that the sparse solver finds, so the model decks ask
 the trim search for KLU and the other benches keep the sparse solver. The NaN
 line stays in the logs and is not mended.
+
+In release 0.5 we traced the NaN to the thermal node of a single HBT: an
+npn13G2 alone at 85 C with its base fed from a current source reaches it from
+ngspice's junction start, and a nodeset of 0 on its thermal node removes it.
+Newton's step on a thermal node is limited to about 100 K an iteration, and an
+iterate that takes a device below -99 C ends in the NaN, so the cold corners
+reach it in one or two iterations. We then held every HBT's thermal node at
+ambient with nodesets generated from the circuit files (113 in the driver) and
+started every operating point from source stepping at zero supply. The trim
+search at ss_hot went through without the NaN and with the same code and
+currents (code 33, 21.896 mA), in 29 s against 35 s. In make test it did not
+hold: source stepping failed at ss_cold in all seven trim steps of the sparam
+bench and in every mismatch sample, where the transient operating point took
+over, and most tt and ss_hot mismatch samples still printed the NaN during a
+source stepping that succeeded. The compression bench's transient, which runs
+with KLU, met a singular matrix at a PSP noise node in source stepping and found
+no operating point at all. Exact nodesets on every node of a solved point did
+not make direct Newton converge either. The benches went back to gmin stepping,
+which finds every point, and the NaN line stays.
