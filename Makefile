@@ -14,8 +14,12 @@ build: rtl-cosim layout
 # LAYOUT
 PYTHON_EXE ?= /opt/eda/bin/python3
 
+# The DAC's LVS schematic leaves out its estimated wire cap, which the extraction replaces.
 layout:
 	$(PYTHON_EXE) layout/ndpa_core.py build/layout/ndpa_core.gds
+	$(PYTHON_EXE) layout/dac.py build/layout/dac.gds
+	mkdir -p build/schematic
+	grep -v '^cwire_' circuits/dac.spice > build/schematic/dac.spice
 
 # THERMAL NODESETS
 # benches/thermal/ is generated from the circuits and committed

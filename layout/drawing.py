@@ -362,3 +362,192 @@ def pairs_of(devices, cell):
             raise SystemExit(f"{mid} has {len(halves)} common-emitter halves, a pair needs two")
         pairs.append((mid, halves))
     return pairs
+
+
+# MOS ROWS AND ROUTING CHANNEL
+BASE = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0)}
+LINE_GAP = 0.7
+MOS_GAP = 0.8              # diffusion space between the NMOS pieces of a row
+
+
+def base(d, name, x1, y1, x2, y2):
+    layer = d.layout.layer(*BASE[name])
+    d.top.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def contact(d, x, y):
+    base(d, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+def geometry(cell, d):
+    """Metal1 columns and gate strips of a MOS PCell, left to right."""
+    columns = sorted((s.dbox.left, s.dbox.right) for s in cell.each_shape(d.layer("Metal1")))
+    strips = sorted((s.dbox.left, s.dbox.right) for s in cell.each_shape(d.layout.layer(*BASE["GatPoly"])))
+    return columns, strips
+
+
+def place(d, name, params, x, y):
+    """Place a PCell and return it."""
+    key = (name, tuple(sorted(params.items())))
+    if key not in d.pcells:
+        d.pcells[key] = d.layout.create_cell(name, "SG13_dev", params)
+    cell = d.pcells[key]
+    d.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    return cell
+
+
+def um(value):
+    return f"{value:.4g}u"
+
+
+class Channel:
+    """Vertical Metal3 lines left of the blocks, one a net, joined to the bars that reach them."""
+
+    def __init__(self, d, nets, widths):
+        self.d = d
+        self.x = {}
+        self.width = {}
+        x = 0.0
+        for net in nets:
+            width = widths.get(net, 0.6)
+            self.x[net] = x + width / 2
+            self.width[net] = width
+            x += width + LINE_GAP
+        self.right = x + 1.0
+        self.span = {net: [] for net in nets}
+
+    def join(self, net, layer, y1, y2, x_end):
+        """Extend a bar on Metal1 or Metal2 from the line of its net to x_end, with a via stack at the line."""
+        d = self.d
+        x = self.x[net]
+        width = self.width[net]
+        d.rect(layer, x - width / 2, y1, x_end, y2)
+        low = 0 if layer == "Metal1" else 1
+        height = y2 - y1
+        d.rect("Metal2", x - width / 2, y1, x + width / 2, y2)
+        d.rect("Metal3", x - width / 2, y1, x + width / 2, y2)
+        for index in range(low, 2):
+            d.via_array(index, x - width / 2, y1, x + width / 2, y2)
+        if height < 0.29:
+            raise SystemExit(f"{net} bar too narrow for its via stack")
+        self.span[net].append((y1, y2))
+
+    def draw(self, labels):
+        d = self.d
+        for net, spans in self.span.items():
+            if not spans:
+                continue
+            y1 = min(s[0] for s in spans)
+            y2 = max(s[1] for s in spans)
+            x, width = self.x[net], self.width[net]
+            if net in labels:
+                y1 -= 3.0
+                d.label("Metal3", net, x - width / 2, y1, x + width / 2, y1 + 2.0)
+            else:
+                d.name("Metal3", net, x, (y1 + y2) / 2)
+            d.rect("Metal3", x - width / 2, y1, x + width / 2, y2)
+
+
+class MosRow:
+    """MOS pieces side by side that share source and gate, at most one drain net other than the gate."""
+
+    def __init__(self, d, devices, pieces, x0, y, hs=0.6, hd=0.6):
+        self.d = d
+        first = devices[pieces[0][0]]
+        self.source, self.gate = first["nets"][2], first["nets"][1]
+        self.pmos = "pmos" in first["model"]
+        self.drains = {devices[name]["nets"][0] for name, _ in pieces} - {self.gate}
+        if len(self.drains) > 1:
+            raise SystemExit(f"a row holds one drain net besides its gate, not {sorted(self.drains)}")
+        self.y, self.x0, self.hs, self.hd = y, x0, hs, hd
+        self.width = None
+        x = x0 + (2.6 if self.pmos else 0.0)
+        self.taps = [x0 + 0.8] if self.pmos else []
+        self.columns = {name: [] for name, _ in pieces}
+        for name, fingers in pieces:
+            device = devices[name]
+            total = int(device["params"].get("ng", "1"))
+            finger = device["w"] / total
+            if self.width is None:
+                self.width = finger
+            elif abs(self.width - finger) > 1e-6:
+                raise SystemExit(f"{name}: fingers of {finger} um in a row of {self.width} um")
+            params = {"w": um(finger * fingers), "l": device["text"]["l"], "ng": str(fingers)}
+            cell = place(d, "pmosHV" if self.pmos else "nmosHV", params, x, y)
+            columns, strips = geometry(cell, d)
+            self.wire(x, columns, strips, diode=device["nets"][0] == self.gate)
+            self.columns[name] += [(x + (a + b) / 2) for a, b in columns[0::2]]
+            x += columns[-1][1] + 0.07
+            if self.pmos:
+                self.taps.append(x + 0.8)
+                x += 2.6
+            else:
+                x += MOS_GAP
+        self.right = x - (0.0 if self.pmos else MOS_GAP)
+
+        # wells, taps and the thick-oxide marker over the whole row
+        w = self.width
+        if self.pmos:
+            for tap in self.taps:
+                place(d, "ntap1", {"w": "1u", "l": um(w)}, tap, y)
+                d.rect("Metal1", tap + 0.08, y - 0.6, tap + 0.92, y + 0.2)
+            base(d, "NWell", x0, y - 0.62, self.right, y + w + 0.72)
+            base(d, "ThickGateOx", x0, y - 0.62, self.right, y + w + 0.72)
+        else:
+            base(d, "ThickGateOx", x0 - 0.27, y - 0.52, self.right + 0.27, y + w + 0.72)
+            place(d, "ptap1", {"w": um(self.right - x0), "l": "0.78u"}, x0, y - 0.6 - hs - 0.5)
+        d.rect("Metal1", x0, y - 0.6 - hs, self.right, y - 0.6)
+        if hs > 1.0:
+            for index, name in enumerate(("Metal2", "Metal3")):
+                d.rect(name, x0, y - 0.6 - hs, self.right, y - 0.6)
+                d.via_array(index, x0, y - 0.6 - hs, self.right, y - 0.6)
+        d.rect("Metal1", x0, y + w + 0.25, self.right, y + w + 0.65)
+        if self.drains:
+            d.rect("Metal2", x0, y + w + 1.0, self.right, y + w + 1.0 + hd)
+        self.bottom = y - 0.6 - hs - (0.53 if not self.pmos else 0.0)
+        self.top = y + w + (1.0 + hd if self.drains else 0.72)
+
+    def wire(self, x, columns, strips, diode):
+        d, y, w = self.d, self.y, self.width
+
+        # gate strips joined by a poly bar above the diffusion
+        base(d, "GatPoly", x + strips[0][0], y + w + 0.1, x + strips[-1][1], y + w + 0.58)
+        for a, b in strips:
+            contact(d, x + (a + b) / 2, y + w + 0.38)
+
+        # sources down to the source bar
+        for a, b in columns[0::2]:
+            d.rect("Metal1", x + a, y - 0.6, x + b, y)
+
+        # drains up on Metal2, to the gate bar for a diode
+        top = y + w + (0.65 if diode else 1.0 + self.hd)
+        for a, b in columns[1::2]:
+            centre = x + (a + b) / 2
+            d.rect("Metal1", centre - 0.105, y, centre + 0.105, y + w)
+            d.via_array(0, centre - 0.105, y, centre + 0.105, y + w)
+            d.rect("Metal2", centre - 0.145, y, centre + 0.145, top)
+            if diode:
+                d.via_array(0, centre - 0.145, y + w + 0.25, centre + 0.145, y + w + 0.65)
+
+    def join(self, channel):
+        y, w = self.y, self.width
+        channel.join(self.source, "Metal1", y - 0.6 - self.hs, y - 0.6, self.x0)
+        if self.hs > 1.0:
+            self.d.rect("Metal2", channel.x[self.source], y - 0.6 - self.hs, self.x0, y - 0.6)
+        channel.join(self.gate, "Metal1", y + w + 0.25, y + w + 0.65, self.x0)
+        for net in self.drains:
+            if net in channel.x:
+                channel.join(net, "Metal2", y + w + 1.0, y + w + 1.0 + self.hd, self.x0)
+
+    def source_drop(self, current, feed_x, sheet):
+        """Source-bar potential at every source column, fed at feed_x, current shared by the columns."""
+        columns = sorted((x, name) for name, xs in self.columns.items() for x in xs)
+        share = current / len(columns)
+        volts, flowing, last = {}, current, feed_x
+        running = 0.0
+        for x, name in columns:
+            running += flowing * sheet * (x - last) / self.hs
+            volts.setdefault(name, []).append(running)
+            flowing -= share
+            last = x
+        return {name: float(np.mean(v)) for name, v in volts.items()}
