@@ -18,6 +18,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 layout:
 	$(PYTHON_EXE) layout/ndpa_core.py build/layout/ndpa_core.gds
 	$(PYTHON_EXE) layout/dac.py build/layout/dac.gds
+	$(PYTHON_EXE) layout/hold_shifter.py build/layout/hold_shifter.gds
 	mkdir -p build/schematic
 	grep -v '^cwire_' circuits/dac.spice > build/schematic/dac.spice
 
