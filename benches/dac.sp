@@ -6,12 +6,18 @@ vddd vddd 0 {vddd}
 iref vcc iref 100u
 
 * CODE PINS
-vcode5 code5 0 0
-vcode4 code4 0 0
-vcode3 code3 0 0
-vcode2 code2 0 0
-vcode1 code1 0 0
-vcode0 code0 0 0
+vcode5 code5_drive 0 0
+vcode4 code4_drive 0 0
+vcode3 code3_drive 0 0
+vcode2 code2_drive 0 0
+vcode1 code1_drive 0 0
+vcode0 code0_drive 0 0
+rcode5 code5_drive code5 50
+rcode4 code4_drive code4 50
+rcode3 code3_drive code3 50
+rcode2 code2_drive code2 50
+rcode1 code1_drive code1 50
+rcode0 code0_drive code0 50
 
 * LOAD
 * The bias diode is held at its usual vbias, so the output current is read directly.

@@ -3,7 +3,8 @@ hold_shifter switching delays at the corner's vddd
 * SUPPLIES AND DONE
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
-vdone done 0 pulse(0 {vddd} 20n 1n 1n 100n 400n)
+vdone done_drive 0 pulse(0 {vddd} 20n 1n 1n 100n 400n)
+rdone done_drive done 50
 
 * SWITCH GATES ON HOLD AND HOLD_N
 chold hold 0 5p
