@@ -1,0 +1,41 @@
+comparator decision point on the block alone, nref from an ideal reference
+
+* SUPPLIES AND REFERENCE
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+iref vcc nref 100u
+
+* REFERENCE DIODE
+* The DAC's diode as drawn there, 50 units of 3u/12u, so the sink runs at 200 uA.
+xnref nref nref 0 0 sg13_hv_nmos w=150u l=12u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u
+
+* COMPARATOR IN SEARCH
+* An ideal current source stands in for the replica's collectors.
+irep rep 0 22m
+xcmp vcc vddd 0 nref rep cmp 0 vcc comparator
+
+.control
+* coarse, medium and fine steps, the last 0.0023% of 22 mA
+dc irep 10m 30m 500u
+let level = v(cmp) / v(vddd)
+meas dc coarse when level = 0.5
+let start = coarse - 600u
+let stop = coarse + 600u
+set lower = $&start
+set upper = $&stop
+
+dc irep $lower $upper 20u
+let level = v(cmp) / v(vddd)
+meas dc medium when level = 0.5
+let start = medium - 30u
+let stop = medium + 30u
+set lower = $&start
+set upper = $&stop
+
+dc irep $lower $upper 500n
+let level = v(cmp) / v(vddd)
+meas dc flip when level = 0.5
+let decision_ma = flip * 1000
+echo "decision_ma = $&decision_ma"
+.endc
+.end
