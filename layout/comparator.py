@@ -324,7 +324,7 @@ def whole(device):
 # feed every piece's head over its whole width. The comparator sees the heads'
 # contacts instead, through a Kelvin finger from the middle of every head and a
 # tap of the same resistance from each finger to a hub over the reference. The
-# hubs average the heads, so the buses' drop drops out of the decision. The
+# hubs average the heads, so the buses' drop does not reach the decision. The
 # reference's own 200 uA still crosses the vcc taps and the hub, which sets how
 # low their resistance must be.
 class Sense:
@@ -370,7 +370,6 @@ class Sense:
         rep_bus = (y0, y0 + BUS)
         y_body = rep_bus[1] + 1.0 + self.depth + 1.0 + 0.43
         vcc_bus = (y_body + l + 0.43 + 1.0 + self.depth + 1.0, y_body + l + 0.43 + 1.0 + self.depth + 1.0 + BUS)
-        self.y = dict(rep_bus=rep_bus, vcc_bus=vcc_bus, body=y_body)
 
         # resistors and their heads
         for index, item in enumerate(self.order):
@@ -541,8 +540,8 @@ def build(channel):
     # SENSE ARRAY
     sense = Sense(devices)
     sense.plan(21.0)
-    sense.draw(d, router, top + 3.5)
-    d.rect("TopMetal2", sense.x0 - 12.0, y + TAP_Y[0] - 0.5, sense.x0 - 2.0, sense.y["vcc_bus"][1])
+    bus_top = sense.draw(d, router, top + 3.5)
+    d.rect("TopMetal2", sense.x0 - 12.0, y + TAP_Y[0] - 0.6, sense.x0 - 2.0, bus_top)
 
     router.place(channel_y)
     return d, router, sense, channel_y, plate
@@ -626,7 +625,7 @@ def sense_report(sense, current=22e-3, reference=200e-6):
             f"through the reference, resistances from the drawn widths at the maximum sheet and via figures")
 
 
-def ground_report(router, plate, sink=200e-6, block=0.5e-3):
+def ground_report(router, plate, sink=200e-6, block=0.8e-3):
     """Worst static drop from the gnd label to the reference sink's sources."""
     stacks = [pin for pin in router.pins if pin["owner"] == "xnrs" and pin["kind"] == "stack"]
     pin = stacks[0]
@@ -638,7 +637,7 @@ def ground_report(router, plate, sink=200e-6, block=0.5e-3):
     drop = each * stack + spread
     return (f"worst ground drop at the reference sink's sources: {drop * 1e6:.1f} uV, "
             f"{len(stacks)} stacks of {stack:.1f} ohm sharing its {sink * 1e6:.0f} uA "
-            f"and the block's {block * 1e3:.1f} mA spread evenly along the TopMetal2 plate from its centre label, "
+            f"and the block's whole {block * 1e3:.1f} mA (0.76 mA at ff_cold) spread evenly along the TopMetal2 plate from its centre label, "
             f"its row strips taken in parallel through the straps "
             f"(maximum sheet and via figures)")
 
