@@ -3,7 +3,6 @@
 * REFERENCE DIODE
 xrpin iref nref gnd rppd w=2u l=10u   ; keeps the pad off the mirror gates
 xnref nref nref gnd gnd sg13_hv_nmos w=150u l=12u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u   ; 50 units of 3u/12u, large for the comparator's ratio
-cwire_nref nref gnd 100f
 
 * LOCAL REFERENCE
 * The bits switch against a diode of their own, one mirror away from nref, so
