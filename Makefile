@@ -16,6 +16,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 layout:
 	$(PYTHON_EXE) layout/ndpa_core.py build/layout/ndpa_core.gds
+	$(PYTHON_EXE) layout/replica.py build/layout/replica.gds
 
 # THERMAL NODESETS
 # benches/thermal/ is generated from the circuits and committed
