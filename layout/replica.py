@@ -31,13 +31,14 @@ def gate_contact(d, x, y):
     d.rect("Metal1", x - 0.18, y - 0.18, x + 0.18, y + 0.18)
 
 
-def via1_pad(d, x, y, metal2=True):
+def via1_pad(d, x, y):
     d.rect("Metal1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     d.via_array(0, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    if metal2:
-        d.rect("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    d.rect("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
+# The kit's MOS PCells draw no gate contact. The poly is carried past the device to a pad
+# of our own, and the ThickGateOx is grown to cover it.
 def switch(d, device, x, y, below=False):
     """Single-finger HV switch with its gate contact above (or below): x of its two strips and the gate pad."""
     d.mos(device, x, y)
@@ -122,7 +123,6 @@ def main(path):
     top_y = row.top + 1.8
     rhigh_x = x2 + 1.5
     hold_x = rhigh_x + 2.5
-    right = hold_x + 1.0
 
     # PAIRS
     feet, names = [], []
@@ -145,7 +145,7 @@ def main(path):
     d.rect("Metal3", rail_left, row.vcas_y - RAIL / 2, rail_right, row.vcas_y + RAIL / 2)
     d.label("Metal3", "vcas", rail_left, row.vcas_y - RAIL / 2, rail_left + 2.0, row.vcas_y + RAIL / 2)
     d.rect("TopMetal2", columns[1] - 1.0, row.c_y - 1.0, columns[-2] + 1.0, row.c_y + 1.0)
-    d.label("TopMetal2", "rep", columns[1] - 1.0, row.c_y - 1.0, columns[1] + 1.0, row.c_y + 1.0)
+    d.label("TopMetal2", "rep", riser - 1.0, row.c_y - 1.0, riser + 1.0, row.c_y + 1.0)
 
     # GROUND STRAP
     centres = [x + side * spacing / 2 for x in columns for side in (-1, 1)]
@@ -236,8 +236,8 @@ def main(path):
     d.label("Metal2", "hold", hold_x - 0.25, row.y0, hold_x + 0.25, row.y0 + 2.0)
 
     d.write(path)
-    height = top_y + 3.0
-    print(f"replica: {right:.1f} x {height:.1f} um, {right * height:.0f} um2")
+    box = d.top.dbbox()
+    print(f"replica: {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2")
     drop, worst = ground_drop(d, boxes, feet, pins)
     effect = drop / (HALF_CURRENT * UNIT_OHM) * 100
     print(f"worst ground drop: {drop * 1e3:.3f} mV under {names[worst]}, {effect:.3f}% of that half's current "
