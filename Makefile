@@ -19,6 +19,7 @@ layout:
 	$(PYTHON_EXE) layout/ndpa_core.py build/layout/ndpa_core.gds
 	$(PYTHON_EXE) layout/dac.py build/layout/dac.gds
 	$(PYTHON_EXE) layout/hold_shifter.py build/layout/hold_shifter.gds
+	$(PYTHON_EXE) layout/bias.py build/layout/bias.gds
 	mkdir -p build/schematic
 	grep -v '^cwire_' circuits/dac.spice > build/schematic/dac.spice
 

@@ -20,7 +20,6 @@ xre_3 emit_3 gnd gnd rppd w=5u l=3.01u
 xdio_4 vbias base emit_4 gnd npn13G2 Nx=1
 xre_4 emit_4 gnd gnd rppd w=5u l=3.01u
 xcbias vbias gnd cap_cmim w=50u l=50u   ; 3.7 pF
-cwire_vbias vbias gnd 150f
 
 * CASCODE BASE
 * A divider from vcc_pa sources and sinks the common-base base currents and keeps
@@ -29,7 +28,6 @@ cwire_vbias vbias gnd 150f
 xrcas_top vcc_pa vcas gnd rppd w=4u l=8.99u   ; 600 ohm
 xrcas_bot vcas gnd gnd rppd w=4u l=52.19u   ; 3.4 kohm, 0.375 V drop at 2.5 V
 xccas vcas gnd cap_cmim w=40u l=40u   ; 2.4 pF
-cwire_vcas vcas gnd 150f
 
 * BASE-CURRENT DUMMY
 * In hold the replica's 36 halves stop drawing base current through vbias,

@@ -451,7 +451,7 @@ class Channel:
 class MosRow:
     """MOS pieces side by side that share source and gate, at most one drain net other than the gate."""
 
-    def __init__(self, d, devices, pieces, x0, y, hs=0.6, hd=0.6):
+    def __init__(self, d, devices, pieces, x0, y, hs=0.6, hd=0.6, tap=True):
         self.d = d
         first = devices[pieces[0][0]]
         self.source, self.gate = first["nets"][2], first["nets"][1]
@@ -495,7 +495,9 @@ class MosRow:
             base(d, "ThickGateOx", x0, y - 0.62, self.right, y + w + 0.72)
         else:
             base(d, "ThickGateOx", x0 - 0.27, y - 0.52, self.right + 0.27, y + w + 0.72)
-            place(d, "ptap1", {"w": um(self.right - x0), "l": "0.78u"}, x0, y - 0.6 - hs - 0.5)
+            # An NMOS whose source is not gnd gets no tap under its source bar, which the tap would short.
+            if tap:
+                place(d, "ptap1", {"w": um(self.right - x0), "l": "0.78u"}, x0, y - 0.6 - hs - 0.5)
         d.rect("Metal1", x0, y - 0.6 - hs, self.right, y - 0.6)
         if hs > 1.0:
             for index, name in enumerate(("Metal2", "Metal3")):
