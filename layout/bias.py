@@ -90,7 +90,7 @@ def main(path):
     # Four diode units and the dummy half at the replica's pitch, the dummy at the far end.
     units = numbered(devices, "xdio")
     emitters = numbered(devices, "xre")
-    dummy, dummy_re = devices["xqd"], devices["xrd"]
+    dummy_re = devices["xrd"]
     resistor = max(v["w"] for v in emitters + [dummy_re])
     length = max(v["l"] for v in emitters + [dummy_re])
     spacing = max(d.npn.dbbox().width(), resistor + RESISTOR_SPACE)
@@ -168,7 +168,6 @@ def main(path):
         x += piece["w"] + 3.0
     lanes.draw()
     upper.draw()
-    right = max(right, x)
     y = upper.top + 1.5
 
     # MOS ROWS
@@ -183,7 +182,6 @@ def main(path):
             tap_y = row.y - 2.7
             place(d, "ptap1", {"w": um(row.right - x0), "l": "0.78u"}, x0, tap_y)
             channel.join("gnd", "Metal1", tap_y + 0.1, tap_y + 0.68, x0 + 0.5)
-        right = max(right, row.right)
         y = row.top + 1.5
 
     # DECOUPLING CAPS
@@ -210,20 +208,19 @@ def main(path):
     d.rect("TopMetal1", channel.x["vbias"], strip - 1.0, cap_x[0] + 2.0, strip + 1.0)
     d.stack(channel.x["vbias"], strip, 2, 5, width=1.0)
     channel.span["vbias"].append((strip - 1.0, strip + 1.0))
-    right = max(right, cap_x[1] + ccas["w"] + 0.6)
-    y = cap_y + max(cbias["l"], ccas["l"]) + 0.6
 
     channel.draw(PORTS)
     d.write(path)
-    print(f"bias: {right:.1f} x {y:.1f} um, {right * y:.0f} um2")
+    box = d.top.dbbox()
+    print(f"bias: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
 
-    # STATIC DROP
+    # STATIC DROPS
     # The strap carries every emitter's current to the gnd line on its left end,
-    # then down the line to the pin 3 um below the strap.
+    # then down the line to the pin, whose centre is 2 um below the strap.
     sheet = 1 / (1 / SHEET["Metal1"] + 3 / SHEET["Metal2"])
     per_um = sheet / STRAP
     currents = [DIODE_CURRENT / len(units)] * len(units) + [DUMMY_CURRENT]
-    line = SHEET["Metal3"] / LINE_WIDTH["gnd"] * (3.0 + STRAP / 2)
+    line = SHEET["Metal3"] / LINE_WIDTH["gnd"] * (2.0 + STRAP / 2)
     volts, last, flowing = [], channel.x["gnd"], sum(currents)
     running = line * flowing
     for x, current in zip(feet, currents):
@@ -237,7 +234,14 @@ def main(path):
           f"{(max(diode) - min(diode)) * 1e3:.3f} mV between units, dummy {volts[-1] * 1e3:.3f} mV; "
           f"{DIODE_CURRENT * 1e3:.2f} mA in the diode at the reset code and {DUMMY_CURRENT * 1e3:.2f} mA in "
           f"the dummy, {STRAP:.0f} um of Metal1 to Metal4 at maximum sheet resistance, fed from the gnd line "
-          f"with its pin 3 um below, vias ({VIA_OHM['Via1']:.0f} ohm each, hundreds a level) neglected")
+          f"with its pin below, vias ({VIA_OHM['Via1']:.0f} ohm each, hundreds a level) neglected")
+
+    # The diode's feed taps the vbias line above the collector bar, so it sees the
+    # line's drop from the pin, which the cells' feeds do not.
+    feed = SHEET["Metal3"] / LINE_WIDTH["vbias"] * (2.0 + 0.45) * DIODE_CURRENT
+    print(f"vbias line drop from its pin to the collector bar: {feed * 1e3:.3f} mV at "
+          f"{DIODE_CURRENT * 1e3:.2f} mA, {LINE_WIDTH['vbias']:.0f} um of Metal3; the diode's feed sees it "
+          f"and the cells' and replica's feeds alike do not, so calibration takes it out")
 
 
 if __name__ == "__main__":
