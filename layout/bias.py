@@ -20,8 +20,8 @@ DIODE_CURRENT = 2.56e-3    # the DAC at the reset code
 DUMMY_CURRENT = 0.61e-3    # one replica half
 
 # MOS ROWS, BOTTOM TO TOP
-# The followers sit in neighbouring rows of the same orientation, and the copy
-# and the 6 to 1 mirror are split about their sense device.
+# The followers sit in neighbouring rows of the same orientation. The copy is
+# split about the sense device, and the 6 to 1 sink about its diode.
 ROWS = [
     [("xfdiode", 4)],
     [("xfollow", 4)],
