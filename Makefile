@@ -20,6 +20,7 @@ layout:
 	$(PYTHON_EXE) layout/hold_shifter.py build/layout/hold_shifter.gds
 	$(PYTHON_EXE) layout/comparator.py build/layout/comparator.gds
 	$(PYTHON_EXE) layout/replica.py build/layout/replica.gds
+	$(PYTHON_EXE) layout/bias.py build/layout/bias.gds
 
 # CONTROLLER
 logic:
