@@ -106,10 +106,11 @@ clean: rtl-clean
 # Plots from the last signoff run and the eye runs, written into doc/
 SIGNOFF_RUN := build/signoff/beitaperdriver
 EYE_RUN := build/eye
+DRAWN := ndpa_core replica bias dac comparator hold_shifter
 
 datasheet:
 	python3 doc/plots.py $(SIGNOFF_RUN) $(EYE_RUN)
-	$(PYTHON_EXE) doc/layout_plot.py build/layout/ndpa_core.gds doc/ndpa_core.png
+	for cell in $(DRAWN); do $(PYTHON_EXE) doc/layout_plot.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
 # TOUCHSTONE FILES
 # One file a corner, named beitaperdriver_CORNER.s2p, in build/touchstone.

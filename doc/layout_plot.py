@@ -24,7 +24,13 @@ def main(gds, png):
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(png, 1400, 620, 1, 1, 0, pya.DBox(), False)
+
+    # Long side 1400 pixels, the short side in the drawing's proportion
+    box = view.cellview(0).layout().top_cell().dbbox()
+    scale = 1400 / max(box.width(), box.height())
+    width = max(200, round(box.width() * scale))
+    height = max(200, round(box.height() * scale))
+    view.save_image_with_options(png, width, height, 1, 1, 0, pya.DBox(), False)
 
 
 if __name__ == "__main__":
