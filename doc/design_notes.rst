@@ -480,3 +480,83 @@ with KLU, met a singular matrix at a PSP noise node in source stepping and found
 no operating point at all. Exact nodesets on every node of a solved point did
 not make direct Newton converge either. The benches went back to gmin stepping,
 which finds every point, and the NaN line stays.
+
+Replica's pairs copied from the core
+------------------------------------
+
+The replica had one mid node for its 18 common-base devices and no peaking
+caps. Drawn as the core's pair column, it would have shown 18 mid nets against
+one, and with the mids strapped the common-base devices would share all three
+nets, so extraction would drop their names and the mismatch bench's probes
+would vanish. replica.spice now has the core's pair: one mid node a pair and
+the core's 25 fF cap on every emitter. The 10 uA hold sink reaches each mid
+through a switch of its own (gate hold) into the one 100 kohm rhigh, because a
+resistor a pair to a common node would have tied the mids together during the
+search. The dummy pairs at the ends of the column are in the schematic as
+tied-off devices (collectors and bases on gnd, each half with its own emitter
+net), because shorted dummies were dropped by LVS but kept by extraction as six
+renumbered HBTs, whose operating point then reached the self-heating NaN.
+
+Nodesets on a block at a deck's top level
+-----------------------------------------
+
+A block bench that places the replica or the bias block at its top level lost
+every thermal nodeset on the extraction: signoff writes the flat netlist's inner
+nets as xreplica.xce_1_t, while the npn13G2 stays a subcircuit whose thermal
+node is still xreplica.xce_1.t, so ngspice ignored the nodesets ("Nodeset on
+non-existent node") and the operating point reached the NaN. The replica bench
+places the block one level down (xbench), where the names survive, and the bias
+bench ramps its sources from zero in a transient with uic and reads its figures
+at 40 us, which matches the schematic's operating point to four digits.
+
+Replica bench at a fixed vbias
+------------------------------
+
+A fixed vbias of 1.22 V gave the replica 21.7 to 48.5 mA over the corners, far
+too wide a spread for a row that must catch a broken replica. The bench feeds
+2.44 mA (the DAC's design value at code 32) into a four-half bias diode of its
+own, as the driver does, and the replica then carries 21.04 to 21.74 mA on the
+schematic, while a missing pair takes 5.6% off. Source stepping failed with a
+bare current source into the diode at tt, ss_cold and ff_cold, and a 1 Mohm
+path to ground (0.04% of the current) mended it.
+
+DAC switches beside their sinks
+-------------------------------
+
+A first plan put the DAC's thin-oxide switches in rows of their own with long
+source tracks, which would have put up to 0.5 mV on a leg's sources, about
+0.14 LSB on the MSB, and capacitance-only extraction would not show it. Every
+sink unit now has its own switch finger beside it, so no leg's current runs
+along a source track. The DAC's sweep bench changes the code sources between
+operating points rather than reloading the netlist at every code, which had
+cost about 4 s a code on the extraction.
+
+Estimated wire caps against LVS
+-------------------------------
+
+signoff's LVS refuses ideal elements, and the DAC's cwire_nref and the bias
+block's cwire_vbias and cwire_vcas failed it. They were estimates of wiring that
+the extraction now gives, so they were removed from the circuits when the
+driver's configuration took every block from its extraction.
+
+Comparator's sense taps
+-----------------------
+
+The first drawing of the comparator put +0.42% on the decision: the reference's
+200 uA crossed 7 ohm taps and a riser of about 4.3 ohm, and the sink current ran
+along the input pair's refn wiring. Every head of every sense piece now has its
+own Kelvin tap of 3.5 ohm on Metal3 and Metal4 into a hub over the reference,
+and refn has two routes that meet only at the reference's head, one with no
+current to the pair's gates and one for the sink's 200 uA. The computed sense
+error is +0.065% of the target with 22 mA fed at the centre of the vcc and rep
+buses. The first DRC also found 44 errors from off-grid float coordinates,
+thick-oxide marker gaps between rows, NWell around ntaps in ThickGateOx, and
+slots on wide Metal2 and TopMetal2, each mended in the script.
+
+MosRow taps under every source
+------------------------------
+
+The MOS row function put a ptap under every NMOS source bar, which would have
+tied the bias block's vbias, dfeed and dsink to gnd. It takes tap=False for
+rows whose sources are not on gnd, and the bias block draws their substrate
+ties apart.
