@@ -95,7 +95,10 @@ xbench vbias vcas rep hold hold_n bench
 .nodeset v(xbench.xreplica.xcbd_2.t)=0
 
 .control
-.include benches/op_start.inc
+* Source stepping from zero supply, with every thermal node held at ambient by
+* the nodesets above. Newton from ngspice's junction start reaches the HBTs'
+* self-heating NaN.
+option noopiter gminsteps=0
 op
 let current_ma = i(vrep) * 1000
 let vbias_v = v(vbias)
