@@ -95,7 +95,6 @@ xbench vbias vcas rep hold hold_n bench
 .nodeset v(xbench.xreplica.xcbd_2.t)=0
 
 .control
-.include benches/op_start.inc
 op
 let current_ma = i(vrep) * 1000
 let vbias_v = v(vbias)
