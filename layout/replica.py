@@ -157,8 +157,48 @@ def main(path):
     for x in centres:
         for index in range(3):
             d.via_array(index, x - peak / 2, row.y0 + LOW_BAND + 0.4, x + peak / 2, row.strap_top - 0.4)
-    boxes = [(x1, row.y0, x2, row.strap_top)]
+
+    # GROUND PLATE OVER THE RESISTORS
+    # Metal1 to Metal4 run on over the rppd bodies up to the heads, with full via arrays, because the three via
+    # levels under each foot carry most of the drop and the strap itself is already full of vias.
+    plate_left, plate_right = centres[0] - resistor / 2 + 0.02, centres[-1] + resistor / 2 - 0.02
+    length = max(v["l"] for k, v in devices.items() if k.startswith("xre"))
+    plate_top = row.re_y + length - 0.15
+    for name in ("Metal1", "Metal2", "Metal3", "Metal4"):
+        d.rect(name, plate_left, row.strap_top - 0.2, plate_right, plate_top)
+    for index in range(3):
+        d.via_array(index, plate_left, row.strap_top - 0.2, plate_right, plate_top)
+    boxes = [(x1, row.y0, x2, row.strap_top), (plate_left, row.strap_top, plate_right, plate_top)]
+
+    # Above the heads the plate goes on between the emitter lines up to the transistors, joined to the part
+    # below through the gaps between the heads.
+    upper = (row.re_y + length + 0.68, row.base_y - 0.75)
+    for left, right in zip(centres, centres[1:]):
+        plate = (left + 0.85, upper[0], right - 0.85, upper[1])
+        neck = (left + resistor / 2 + 0.25, plate_top - 0.5, right - resistor / 2 - 0.25, upper[0] + 0.5)
+        for name in ("Metal1", "Metal2", "Metal3", "Metal4"):
+            d.rect(name, *plate)
+            d.rect(name, *neck)
+        for index in range(3):
+            d.via_array(index, *plate)
+            d.via_array(index, neck[0], plate_top + 0.2, neck[2], upper[0] - 0.2)
+        boxes += [plate, neck]
+
+    # Metal3 and Metal4 also pass over the heads. The grid leaves them out, because there it would take the
+    # heads' own Metal1 and Metal2 for ground.
+    for name in ("Metal3", "Metal4"):
+        d.rect(name, plate_left, plate_top - 0.5, plate_right, row.landing - 0.85)
+
+    # one more via row between the low band's arrays and those under the caps
+    for index in range(3):
+        d.via_array(index, x1, row.y0 + LOW_BAND - 0.35, x2, row.y0 + LOW_BAND + 0.35)
     pins = [(x - 1.5, row.y0 + 0.5, x + 1.5, row.y0 + LOW_BAND - 0.5) for x in columns]
+
+    # a gnd pin between every two columns as well
+    for x in columns[:-1]:
+        pin = (x + pitch / 2 - 1.5, row.y0 + 0.5, x + pitch / 2 + 1.5, row.y0 + LOW_BAND - 0.5)
+        d.label("Metal4", "gnd", *pin)
+        pins.append(pin)
 
     # FEED SWITCH AND STRING
     pieces_left = riser - 4.0 - (len(feed_pieces) - 1) * PIECE_PITCH
