@@ -13,6 +13,8 @@ build: rtl-cosim layout
 
 # LAYOUT
 PYTHON_EXE ?= /opt/eda/bin/python3
+# Blocks that the driver simulates from Magic's extraction with their fingers merged
+MERGED := dac bias replica comparator hold_shifter
 
 layout:
 	$(PYTHON_EXE) layout/ndpa_core.py build/layout/ndpa_core.gds
@@ -21,6 +23,11 @@ layout:
 	$(PYTHON_EXE) layout/comparator.py build/layout/comparator.gds
 	$(PYTHON_EXE) layout/replica.py build/layout/replica.gds
 	$(PYTHON_EXE) layout/bias.py build/layout/bias.gds
+	mkdir -p build/merged
+	for cell in $(MERGED); do \
+	  signoff extract signoff/$$cell.toml > build/layout/$$cell.extract.log || { cat build/layout/$$cell.extract.log; exit 1; }; \
+	  python3 layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # CONTROLLER
 logic:
