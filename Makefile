@@ -4,12 +4,12 @@ CONFIG := signoff/beitaperdriver.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := sparam compression calibrate
 
-.PHONY: all build layout test signoff typical review crossed recalibrate logic flow eye datasheet touchstone clean
+.PHONY: all build layout merged test signoff typical review crossed recalibrate logic flow eye datasheet touchstone clean
 
 all: build
 
 # BUILD
-build: rtl-cosim layout
+build: rtl-cosim layout merged
 
 # LAYOUT
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -23,6 +23,9 @@ layout:
 	$(PYTHON_EXE) layout/comparator.py build/layout/comparator.gds
 	$(PYTHON_EXE) layout/replica.py build/layout/replica.gds
 	$(PYTHON_EXE) layout/bias.py build/layout/bias.gds
+
+# Magic's extraction of each block through its own configuration, fingers merged
+merged: layout
 	mkdir -p build/merged
 	for cell in $(MERGED); do \
 	  signoff extract signoff/$$cell.toml > build/layout/$$cell.extract.log || { cat build/layout/$$cell.extract.log; exit 1; }; \
