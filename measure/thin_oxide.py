@@ -76,7 +76,8 @@ def largest_across(devices, wave):
     worst = (-1.0, None, None, None)
     for device, terminals in devices:
         for first, second in PAIRS:
-            across = np.abs(_samples(wave, terminals[first]) - _samples(wave, terminals[second]))
+            # a pair with both ends on ground (a tied-off dummy) reads 0 V
+            across = np.atleast_1d(np.abs(_samples(wave, terminals[first]) - _samples(wave, terminals[second])))
             peak = int(np.argmax(across))
             if across[peak] > worst[0]:
                 worst = (float(across[peak]), device, f"{first} to {second}", peak)

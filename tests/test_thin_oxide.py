@@ -67,6 +67,14 @@ def test_negative_excursion_counts():
     assert pair == "gate to source"
 
 
+def test_dummy_wholly_on_ground_reads_zero():
+    dummy = ("dummy", {"drain": "0", "gate": "0", "source": "0", "bulk": "0"})
+    live = ("live", {"drain": "d", "gate": "g", "source": "0", "bulk": "0"})
+    assert largest_across([dummy], waves())[0] == 0.0
+    volts, name, _, _ = largest_across([dummy, live], waves(d=np.array([0.1]), g=np.array([0.7])))
+    assert (volts, name) == (pytest.approx(0.7), "live")
+
+
 def test_no_device_fails():
     with pytest.raises(ThinOxideError):
         largest_across([], waves())
