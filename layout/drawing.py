@@ -1,6 +1,9 @@
+import atexit
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -12,7 +15,13 @@ sys.path[:0] = [os.path.join(KIT, "libs.tech/klayout/python"),
                 os.path.join(KIT, "libs.tech/klayout/python/pycell4klayout-api/source/python")]
 
 import pya
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+# The kit's PCell library writes and deletes fixed file names in the temporary
+# folder while it loads, so two layout runs at once (parallel fault builds)
+# remove each other's files. Each run loads it from a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="sg13g2_pycells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+import sg13g2_pycell_lib  # noqa: F401, E402, registers SG13_dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PRIMITIVES = os.path.join(KIT, "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
