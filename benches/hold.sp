@@ -47,20 +47,25 @@ echo "hold_current_ma = $&held"
 echo "hold_balance_pct = $&balance_pct"
 
 * OTHER END OF THE TEMPERATURE RANGE
-* option temp takes effect at the next op, and reset would restore the corner's.
+* The die is swept there in 5 C steps, each point starting from the last, as
+* it warms or cools. An operating point solved afresh at the other end lost an
+* ss_hot sample at 0 C with the drawn blocks, through gmin and source stepping
+* and the transient operating point. The devices hold the sweep's last point.
 alterparam done = 1
 reset
 option noopiter
 if corner_temp > 50
-  option temp = 0
+  let other_end = 0
+  let temp_step = -5
 else
-  option temp = 85
+  let other_end = 85
+  let temp_step = 5
 end
-op
+dc temp $&corner_temp $&other_end $&temp_step
 .include benches/currents.inc
 let drifted = cells * 1000
 let drift_pct = 100 * (drifted / held - 1)
-let other_temp = v(temperature)
+let other_temp = v(temperature)[length(v(temperature)) - 1]
 echo "drift_temp_c = $&other_temp"
 echo "hold_drift_ma = $&drifted"
 echo "drift_pct = $&drift_pct"
