@@ -21,18 +21,33 @@ DUMMY_CURRENT = 0.61e-3    # one replica half
 
 # MOS ROWS, BOTTOM TO TOP
 # The followers sit in neighbouring rows of the same orientation. The copy is
-# split about the sense device, and the 6 to 1 sink about its diode.
+# split about the sense device, and the 6 to 1 sink about its diode. A device
+# named twice in a row has its fingers shared between the two places.
 ROWS = [
-    [("xfdiode", 4)],
-    [("xfollow", 4)],
-    [("xpcopy", 1), ("xpsense", 2), ("xpcopy", 1)],
-    [("xpmirror", 6), ("xpmirror", 6)],
-    [("xdetect", 8)],
-    [("xkick", 1)],
-    [("xnsink", 6), ("xnmirror", 2), ("xnsink", 6)],
-    [("xsw_sink", 1)],
-    [("xkick_sink", 1)],
+    ["xfdiode"],
+    ["xfollow"],
+    ["xpcopy", "xpsense", "xpcopy"],
+    ["xpmirror", "xpmirror"],
+    ["xdetect"],
+    ["xkick"],
+    ["xnsink", "xnmirror", "xnsink"],
+    ["xsw_sink"],
+    ["xkick_sink"],
 ]
+
+
+def row_pieces(devices, names):
+    """(name, fingers) of every place in a row, the device's ng shared between its places."""
+    pieces, placed = [], {}
+    for name in names:
+        places = names.count(name)
+        fingers = int(devices[name]["params"].get("ng", "1"))
+        share = fingers // places + (1 if placed.get(name, 0) < fingers % places else 0)
+        if share == 0:
+            raise SystemExit(f"{name} has {fingers} fingers for {places} places")
+        placed[name] = placed.get(name, 0) + 1
+        pieces.append((name, share))
+    return pieces
 
 
 def numbered(devices, prefix):
@@ -171,7 +186,8 @@ def main(path):
     y = upper.top + 1.5
 
     # MOS ROWS
-    for pieces in ROWS:
+    for names in ROWS:
+        pieces = row_pieces(devices, names)
         device = devices[pieces[0][0]]
         grounded = device["nets"][2] == "gnd" or "pmos" in device["model"]
         lift = 0.0 if grounded else 1.1
