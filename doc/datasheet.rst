@@ -106,15 +106,19 @@ Results
 -------
 
 The transistor, model-agreement, controller and flow figures are from
-``signoff run signoff/beitaperdriver.toml`` and the layout figures from
-``signoff run signoff/ndpa_core.toml``, both as ``bash .ci/run`` runs them in
-a clean clone of commit 6016988, read from their spec/table.md and
-spec/values.csv, and for the model's own figures from the model bench's logs
-(spec/model/CORNER/command.log). In that run ndpa_core is simulated from its
-extracted layout (capacitance only), and the lines, choke, bias, DAC, replica,
-comparator and hold shifter are schematics. signoff's table reads "met on the
-schematic" for every row that simulates a circuit, because one block of each
-bench has no layout. The eye figures are from ``make eye`` on commit f09d170,
+``signoff run signoff/beitaperdriver.toml`` and the layout figures from the
+drawn blocks' own configurations (signoff/ndpa_core.toml, replica.toml,
+bias.toml, dac.toml, comparator.toml and hold_shifter.toml), all as ``bash
+.ci/run`` runs them in a clean clone of commit 607cbdf, read from their
+spec/table.md and spec/values.csv, and for the model's own figures from the
+model bench's logs (spec/model/CORNER/command.log). In that run every block
+with transistors (ndpa_core, the replica, the bias block, the DAC, the
+comparator and the level shifter) is simulated from its extracted layout
+(capacitance only, the bias and calibration blocks with each transistor's
+fingers merged into one device), and the lines, dumps, DC blocks, choke and
+inductor models are schematics. signoff's table reads "met on the schematic"
+for every row that simulates a circuit, because the inductor model has no
+layout. The eye figures are from ``make eye`` on commit f09d170,
 before the hold mode, and were not run again; the model's figures there were
 within 0.01 dB and 0.1 ps of those below. The plots are drawn by ``make
 datasheet`` from these runs. A corner marked "not run" is one that the
@@ -124,7 +128,7 @@ typical element values).
 Small signal
 ~~~~~~~~~~~~
 
-From the sparam bench (.sp from 0.1 to 40 GHz) on the extracted core, after the
+From the sparam bench (.sp from 0.1 to 40 GHz) on the extracted blocks, after the
 bench's own trim search and in hold, as the driver runs once calibrated.
 
 =====================================  ==========  ======  =======  =======  =======
@@ -133,7 +137,7 @@ Figure, 2 to 18 GHz                    Limit       tt      ss_hot   ss_cold  ff_
 S21, lowest (dB)                       at least 9  12.03   10.71    11.26    12.52
 S11, highest (dB)                      at most -7  -20.06  -14.78   -15.61   -23.10
 S22, highest (dB)                      at most -7  -9.65   -8.57    -8.67    -10.96
-Group-delay variation (ps)             at most 20  6.29    12.62    12.38    4.21
+Group-delay variation (ps)             at most 20  6.29    12.61    12.38    4.21
 Gain flatness, stretch (dB)            within 1    0.31    0.95     0.91     0.96
 S21 against the hand calculation (dB)  within 1    0.58    not run  not run  not run
 =====================================  ==========  ======  =======  =======  =======
@@ -147,24 +151,23 @@ S21 against the hand calculation (dB)  within 1    0.58    not run  not run  not
 Stability
 ~~~~~~~~~
 
-From the same sparam runs, on the extracted core. The bias has no feedback
+From the same sparam runs, on the extracted blocks. The bias has no feedback
 amplifier, so the two-port figures are the only stability rows. Its one
 self-biased circuit, the base-current dummy's follower loop, has a start-up
-whose row is under Hold mode below. The largest Vce at the operating point is
-on an off half of the replica, whose base is held at gnd in hold.
+whose row is under Hold mode below.
 
 ================================================  ===========  =====  ======  =======  =======
 Figure                                            Limit        tt     ss_hot  ss_cold  ff_cold
 ================================================  ===========  =====  ======  =======  =======
-Rollett K, lowest, 0.1 to 40 GHz                  above 1      43.7   36.7    37.3     50.0
+Rollett K, lowest, 0.1 to 40 GHz                  above 1      43.6   36.6    37.3     49.8
 abs(Delta), highest, 0.1 to 40 GHz                below 1      0.305  0.350   0.355    0.248
-Largest intrinsic Vce at the operating point (V)  at most 1.6  1.453  1.395   1.299    1.530
+Largest intrinsic Vce at the operating point (V)  at most 1.6  1.451  1.390   1.297    1.528
 ================================================  ===========  =====  ======  =======  =======
 
 Compression
 ~~~~~~~~~~~
 
-From the compression bench on the extracted core, in hold after its trim
+From the compression bench on the extracted blocks, in hold after its trim
 search: one transient with a 10 GHz tone stepped through -18 and -17 dBm and
 then in 1 dB steps from -7 to 0 dBm of available input power, 6 ns a step with
 the last 2 ns measured.
@@ -172,9 +175,9 @@ the last 2 ns measured.
 ===================================================  ===========  =====  ======  =======  =======
 Figure, 10 GHz                                       Limit        tt     ss_hot  ss_cold  ff_cold
 ===================================================  ===========  =====  ======  =======  =======
-Output P1dB (dBm)                                    at least 6   8.32   7.76    8.32     8.59
+Output P1dB (dBm)                                    at least 6   8.32   7.76    8.33     8.59
 Input P1dB, available power (dBm)                    printed      -2.81  -1.92   -1.91    -3.80
-Largest terminal Vce of the RF devices to 6 dBm (V)  at most 2.0  1.851  1.770   1.856    1.913
+Largest terminal Vce of the RF devices to 6 dBm (V)  at most 2.0  1.851  1.770   1.856    1.912
 ===================================================  ===========  =====  ======  =======  =======
 
 The stretch row asks for an output P1dB of at least 8 dBm.
@@ -187,7 +190,7 @@ The stretch row asks for an output P1dB of at least 8 dBm.
 Calibration and power
 ~~~~~~~~~~~~~~~~~~~~~
 
-From the calibrate bench: the whole driver in transistors, ndpa_core extracted,
+From the calibrate bench: the whole driver in transistors, every drawn block extracted,
 with bias_cal in Icarus through d_cosim, from a 100 ns supply ramp through reset
 to done and on into hold, over 10 fixed-seed mismatch samples at each corner.
 Done rises 27 cycles after the reset's release, near 1540 ns, and the current
@@ -200,13 +203,13 @@ from the powerup bench.
 ============================================  ============  ==============  ==============  ==============  ==============
 Figure                                        Limit         tt              ss_hot          ss_cold         ff_cold
 ============================================  ============  ==============  ==============  ==============  ==============
-Cell current after calibration, in hold (mA)  20.9 to 23.1  21.88 to 22.13  21.89 to 22.13  21.85 to 22.19  21.85 to 22.19
-Cell current at the reset code (mA)           printed       21.94 to 23.33  21.03 to 22.25  21.52 to 22.83  22.65 to 24.14
+Cell current after calibration, in hold (mA)  20.9 to 23.1  21.43 to 22.47  21.74 to 21.97  21.61 to 22.30  21.33 to 22.61
+Cell current at the reset code (mA)           printed       21.91 to 23.00  21.04 to 21.97  21.51 to 22.55  22.60 to 23.78
 Calibration time, 50 MHz cycles               at most 40    27              27              27              27
-Power from every supply in hold, RF off (mW)  at most 125   65.07           not run         not run         not run
-Cells-to-replica ratio, sigma (%)             at most 1.1   0.568           0.552           0.549           0.568
-Comparator decision error, sigma (%)          at most 0.5   0.225           0.209           0.217           0.242
-Thin-oxide voltage, power-up to hold (V)      at most 1.65  1.228           1.134           1.241           1.347
+Power from every supply in hold, RF off (mW)  at most 125   65.50           not run         not run         not run
+Cells-to-replica ratio, sigma (%)             at most 1.1   0.561           0.543           0.542           0.562
+Comparator decision error, sigma (%)          at most 0.5   0.216           0.206           0.205           0.230
+Thin-oxide voltage, power-up to hold (V)      at most 1.65  1.365           1.284           1.349           1.487
 ============================================  ============  ==============  ==============  ==============  ==============
 
 The cells-to-replica ratio meets the project's own row of 1.1% at every corner.
@@ -215,7 +218,9 @@ attempts, runs/attempts/replica_tracking-1 to -3); every unit is now a cascode
 pair of two half-current devices, which draw their areas apart at a lower
 sensitivity (runs/attempts/replica_tracking-4). Over 300 samples a corner
 (``make review`` on commit f09d170, before the hold mode) its sigma was 0.53
-to 0.55%. The comparator and thin-oxide rows judge schematic blocks.
+to 0.55%. The comparator and thin-oxide rows judge the extracted blocks; the
+largest thin-oxide voltage is across a DAC switch, gate to drain, as the
+supplies settle.
 
 .. figure:: calibration.png
 
@@ -226,8 +231,9 @@ Hold mode
 ~~~~~~~~~
 
 In hold the replica's feed switch (1600 um, about 6 ohm at ss_hot, on hold_n)
-opens, its base rail is pulled to gnd (on hold), and a 10 uA sink on its mid
-node keeps the off halves under the card's Vce. Every branch of the comparator is
+opens, its base rail is pulled to gnd (on hold), and a 10 uA sink, reached
+from every pair's mid node through a switch of its own, keeps the off halves
+under the card's Vce. Every branch of the comparator is
 cut, its reference sink included, and cmp rests low. The base-current dummy is
 one replica half at the replica's density, with its collector on vddd and its
 base fed from a copy of vbias made by two matched NMOS followers, which carry
@@ -242,25 +248,29 @@ The figures are from the same sign-off run. Power in hold is from the
 calibrate bench's nominal run, the change into hold and the current at the
 other end of the temperature range from the hold bench (a DC bench that
 trims as the controller does, compares the last search step with hold, then
-moves the temperature with the code held), 10 samples a corner, and the
+sweeps the temperature to the other end of the range in 5 C steps with the
+code held), 10 samples a corner, and the
 dummy's start from the powerup bench.
 
 =============================================  =============  ================  ================  ================  ================
 Figure                                         Limit          tt                ss_hot            ss_cold           ff_cold
 =============================================  =============  ================  ================  ================  ================
-Power from every supply in hold, RF off (mW)   at most 70     65.07             61.83             61.93             68.54
+Power from every supply in hold, RF off (mW)   at most 70     65.50             61.50             62.32             69.86
 Power during the search, trimmed code (mW)     printed        121.79            115.75            115.39            128.07
-Change of the cells' current into hold (%)     within 0.5     -0.047 to +0.024  -0.148 to -0.023  -0.100 to -0.008  +0.013 to +0.058
+Change of the cells' current into hold (%)     within 0.5     -0.067 to +0.029  -0.168 to -0.017  -0.125 to -0.002  +0.005 to +0.061
 Other end of the range                         none           85 C              0 C               85 C              85 C
-Cells' current there, code held, in hold (mA)  20.9 to 23.1   21.71 to 21.96    22.44 to 22.77    21.28 to 21.67    21.86 to 22.25
-Dummy half's emitter at 1 us (V)               at least 0.07  0.108             0.114             0.115             0.099
+Cells' current there, code held, in hold (mA)  20.9 to 23.1   21.47 to 22.08    22.27 to 22.78    21.18 to 21.70    21.72 to 22.22
+Dummy half's emitter at 1 us (V)               at least 0.07  0.108             0.114             0.115             0.100
 =============================================  =============  ================  ================  ================  ================
 
 The power during the search is from the review bench power (``signoff sim
 signoff/beitaperdriver.toml power``) at the trimmed code with done low, on
-commit 6016988. Moving the temperature with the code held changes the cells'
-current by -0.77 to -0.97% at tt, +2.40 to +2.69% from ss_hot to 0 C, -2.32
-to -2.60% from ss_cold to 85 C and -0.08 to +0.34% at ff_cold, the drift of
+commit 6016988 with the bias and calibration blocks schematic; it was not run
+again on their extractions. Power in hold at ff_cold is 0.14 mW under its row,
+and 1.32 mW above the 68.54 mW of that commit; the cause was not isolated.
+Moving the temperature with the code held changes the cells' current by -1.00
+to -0.75% at tt, +2.30 to +2.79% from ss_hot to 0 C, -2.70 to -2.23% from
+ss_cold to 85 C and -0.14 to +0.20% at ff_cold, the drift of
 the HBTs and resistors, which the calibration cannot follow. ngspice heats each
 device by its own dissipation only, so the die's cooling when the replica's
 55 mW leave it is not simulated; at a few kelvin and about 0.1% a kelvin it
@@ -269,9 +279,10 @@ stays inside the 3% budget that the drift row leaves.
 Pulling rst_n low drops done at once. The replica, the comparator and the
 comparator's reference sink on nref need about 0.7 us to settle, inside the
 1 us reset that the operating conditions ask for. ``make recalibrate`` runs the
-recalibrate deck at tt, which pulls rst_n low for 1 us in hold. The first
-search and the one after the reset both end on code 26, and the cells carry
-21.94 mA in hold after each. The controller's testbench repeats the case at
+recalibrate deck at tt, which pulls rst_n low for 1 us in hold. On commit
+6016988, with the bias and calibration blocks schematic, the first search and
+the one after the reset both ended on code 26, and the cells carried 21.94 mA
+in hold after each; it was not run again on the extracted blocks. The controller's testbench repeats the case at
 six targets and finds the code within one step each time.
 
 Model and eye
@@ -281,10 +292,10 @@ The Python model (model/ndpa.py) joins the lines' ABCD sections, with the Q 15
 inductor, to each cell's two-port admittance at its taps, and adds a memoryless
 compression curve. The model bench takes every parameter from block simulations
 at the corner being judged: each line element alone at 10 GHz, the four cells'
-admittances on the extracted core at the calibrated bias from 1 MHz to
+admittances on the extracted blocks at the calibrated bias from 1 MHz to
 100 GHz, and a 10 GHz drive sweep of cell 4 into its 600 ohm share of the
 taper. It also simulates the whole driver's S21 at 10 GHz on the extracted
-core. Every figure in the first table is from the model, apart from the
+blocks. Every figure in the first table is from the model, apart from the
 transistors' row and the agreement.
 
 ============================================  ==========  =====  ======  =======  =======
@@ -373,33 +384,69 @@ Worst hold slack (ns)           at least 0  0.130
 Layout
 ~~~~~~
 
-The drawn core is ndpa_core: the 18 cascode pairs with their emitter rppd and
-peaking cap_cmim, the four series cap_cmim, the feed strings and the local vcas
-caps. It is drawn by layout/ndpa_core.py from the kit's npn13G2 cell and the
-SG13_dev PCells, with every size read from circuits/ndpa_core.spice. Everything
-else stays schematic. The size and the ground drop are printed by the script
-(``make layout``), the ground drop from a 1 um resistor grid of the drawn strap
-with the process specification's highest sheet resistances.
+Every block with transistors is drawn by a short KLayout script in layout/
+from the kit's npn13G2 cell and the SG13_dev PCells, with every size read from
+its circuit file. The scripts share layout/drawing.py. The size and the drop
+that matters to each block's matching are printed by its script (``make
+layout``), computed from the drawn widths with the process specification's
+highest sheet resistances. The area is signoff's figure for the drawn cell.
+Each block passes the kit's KLayout DRC deck with no error and matches its
+circuit in LVS (Magic and Netgen), and its own row is judged on its
+extraction.
 
-====================================  =====  =============
-Figure                                Limit  Result
-====================================  =====  =============
-Size (um)                             none   267.8 x 98.2
-DRC errors, kit's KLayout deck        0      0
-LVS, Magic and Netgen                 match  match
-Worst half's static ground drop (mV)  none   0.637
-====================================  =====  =============
+============  =============  ==========  =======================================================
+Block         Size (um)      Area (um2)  Drop that matters to matching
+============  =============  ==========  =======================================================
+ndpa_core     267.8 x 98.2   26,312      worst half's ground drop 0.637 mV
+replica       274.2 x 69.0   18,916      worst half's ground drop 0.128 mV (0.099% of its current)
+bias          122.5 x 252.8  30,972      0.208 mV between the diode's units at their feet
+dac           377.1 x 231.2  87,725      legs' mean ground drops within 0.036 mV
+comparator    713.4 x 196.7  140,290     sense error +0.065% through the Kelvin taps
+hold_shifter  32.4 x 157.6   5,100       none at rest
+============  =============  ==========  =======================================================
 
-======================================  ===========  ====  ======  =======  =======
-Figure, extracted core                  Limit        tt    ss_hot  ss_cold  ff_cold
-======================================  ===========  ====  ======  =======  =======
-Cell 1 transconductance at 18 GHz (mS)  at least 80  93.3  84.7    90.1     101.9
-======================================  ===========  ====  ======  =======  =======
+===============================================  ==============  ======  ======  =======  =======
+Row of the block, on its extraction              Limit           tt      ss_hot  ss_cold  ff_cold
+===============================================  ==============  ======  ======  =======  =======
+ndpa_core: cell 1 transconductance, 18 GHz (mS)  at least 80     93.3    84.7    90.1     101.9
+replica: current at the reset code (mA)          20.6 to 22.4    21.44   21.04   21.34    21.74
+bias: V_CAS less 0.85 vcc_pa (mV)                within 10       -0.08   +1.02   +0.38    -1.25
+dac: largest step error, codes 0 to 63 (LSB)     at most 0.25    0.0013  0.0014  0.0013   0.0012
+comparator: sense current at decision (mA)       21.89 to 22.11  22.004  22.001  22.002   22.006
+hold_shifter: slowest switching after done (ns)  at most 20      11.9    17.0    14.6     9.2
+===============================================  ==============  ======  ======  =======  =======
 
 .. figure:: ndpa_core.png
 
    The drawn core, with cell 1 folded into two rows of six pairs at the left,
    base pins on the bottom edge and collector pins on the top edge.
+
+.. figure:: replica.png
+
+   The replica: 18 pairs in the core's pair column with a tied-off dummy pair
+   at each end, the feed string and hold switches below the row, and the mid
+   switches above it.
+
+.. figure:: bias.png
+
+   The bias block: the diode and dummy HBTs at the bottom, the feed strings and
+   V_CAS divider, the MOS rows of the dummy's followers and mirrors, and the
+   decoupling caps at the top.
+
+.. figure:: dac.png
+
+   The DAC: the sink array with every unit beside its switch, interleaved about
+   a common centroid, the reference and mid mirrors, and the output mirror.
+
+.. figure:: comparator.png
+
+   The comparator: the ten sense pieces about the reference in the middle,
+   each head with its own Kelvin tap, and the rows of the input pair, folded
+   stage and output.
+
+.. figure:: hold_shifter.png
+
+   The level shifter, one device a row beside its routing channel.
 
 Touchstone files
 ----------------

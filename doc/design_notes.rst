@@ -560,3 +560,59 @@ The MOS row function put a ptap under every NMOS source bar, which would have
 tied the bias block's vbias, dfeed and dsink to gnd. It takes tap=False for
 rows whose sources are not on gnd, and the bias block draws their substrate
 ties apart.
+
+Extracted fingers and the driver's run time
+-------------------------------------------
+
+With every block taken from Magic's extraction, the sparam bench at tt took
+147 s against 35 s with the blocks schematic, and the compression bench's
+transient passed its 20 minute time-out in make test. Magic extracts every
+finger of a drawn transistor as a device of its own, so the DAC came out with
+600 PSP instances against the 21 of its circuit and the comparator with 366
+against 51, and the device evaluations dominate every iteration. The driver's
+configuration now takes the bias and calibration blocks from Magic's
+extraction with the fingers of each transistor merged into one device of the
+summed width, junction areas and perimeters, and ng the number of fingers, as
+the circuits write them (layout/merge_fingers.py). Every capacitor and net is
+kept. The sparam bench at tt then takes 54 s, with the same trim code and
+cells' current and S21 within 0.001 dB of the unmerged run, which still had
+the bias block schematic.
+
+Fault builds that LVS refuses
+-----------------------------
+
+The merged netlists were first written by make layout through signoff extract,
+which refuses a layout that does not match its circuit. The DAC's planted
+fault is exactly such a layout, so its build failed, and a failed build is no
+catch. Drawing and merging are now two targets: a layout fault builds with
+make layout, and the hold fault, which changes the bias block's circuit, with
+make merged.
+
+Two layout builds at once
+-------------------------
+
+The driver's two layout faults built at the same time, and one failed in the
+kit's PCell library, which writes preprocessed modules under fixed names in
+the temporary folder and deletes them after loading. Each layout script now
+points Python's temporary folder at a folder of its own before it loads the
+library, and removes it at exit.
+
+Hold bench at the other end of the range
+----------------------------------------
+
+With the drawn blocks, one ss_hot sample of the hold bench found no operating
+point at 0 C: gmin stepping, true gmin stepping, source stepping and the
+transient operating point all failed, after 12 minutes. The bench now sweeps
+the temperature from the corner's to the other end in 5 C steps with the code
+held, so every point starts from the last, as the die warms or cools. A sample
+that converged either way reads 22.7777 mA both ways, and all 40 samples now
+converge.
+
+Tied-off dummies in the thin-oxide measure
+------------------------------------------
+
+The powerup bench's post stopped with an index error on the extraction, so
+dummy_start and the thin-oxide row were not measured. The drawn blocks have
+tied-off dummies whose terminals are all on ground, and a pair of ground nets
+gave a scalar where the measure indexed an array. Such a pair now reads 0 V,
+with a test.

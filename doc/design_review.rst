@@ -269,11 +269,13 @@ Review of release 0.3 and of the hold mode
 ------------------------------------------
 
 H1 to H5 come from a reading of release 0.3 and of the plan's hold mode and
-drawn-block sections. H1, H2 and H5 belong to release 0.4, H3 and H4 to the
-release that draws the bias and calibration blocks. The results are from
-``signoff run signoff/beitaperdriver.toml`` in a clean clone of commit
-6016988, at tt, ss_hot, ss_cold and ff_cold, with ndpa_core taken from its
-extraction and every other block from its schematic.
+drawn-block sections. H1, H2 and H5 belong to release 0.4, H3 and H4 to
+release 0.5, which draws the bias and calibration blocks. The results are from
+``bash .ci/run`` in a clean clone of commit 607cbdf (``signoff run`` of
+signoff/beitaperdriver.toml and of each drawn block's configuration), at tt,
+ss_hot, ss_cold and ff_cold, with every block that has transistors taken from
+its extraction, except where a result names commit 6016988 (release 0.4, the
+bias and calibration blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -293,44 +295,55 @@ extraction and every other block from its schematic.
        two mirrors). The dummy draws its own base current through its
        followers from vcc, not from vbias. The hold bench sums the
        common-base collectors.
-     - hold_balance, 10 samples a corner: -0.148 to +0.058% over all 40 samples, against 0.5%.
-       hold_drift: 21.28 to 22.77 mA over all 40 samples. The planted fault hold_dummy_pairs (the 18-pair
-       ratio) reads +0.30 to +1.53% over its 40 samples, 30 of them outside the window, and is caught.
+     - hold_balance, 10 samples a corner: -0.168 to +0.061% over all 40 samples, against 0.5%.
+       hold_drift: 21.18 to 22.78 mA over all 40 samples. The planted fault hold_dummy_pairs (the 18-pair
+       ratio, with the bias block's layout and extraction rebuilt) is caught by hold_balance.
    * - H2
      - Hold power at ff_cold with a dummy half from vcc and the comparator's
        reference sink left on came to 70.1 mW, over the 70 mW row.
      - serious
      - Every comparator branch is cut in hold, its reference sink included,
        and the dummy's collector runs from vddd.
-     - power_hold: 61.83 to 68.54 mW, the highest at ff_cold.
+     - power_hold: 61.50 to 69.86 mW, the highest at ff_cold, 0.14 mW under the row (68.54 mW on
+       commit 6016988).
    * - H3
      - replica.spice has one mid node for its 18 common-base devices and no
        peaking caps, so a layout drawn as the core's pair column does not
        match it, and with the mids strapped the probes of replica_tracking
        lose their names after extraction.
      - serious
-     - For the release that draws the replica: replica.spice takes the core's
-       pair before it is drawn.
-     - Not built in this release. The hold mode adds a 10 uA sink on the one
-       mid node, which the drawn replica will need on every pair's mid.
+     - replica.spice takes the core's pair (a mid node a pair, the core's
+       peaking cap on every emitter), the hold sink reaches every mid through
+       a switch of its own, and the column's end dummies are tied-off devices
+       in the circuit.
+     - LVS of the replica matches (signoff/replica.toml, SIGNOFF PASS), the 18
+       common-base devices keep their names on the extraction, and
+       replica_tracking reads 0.542 to 0.562% over 100 samples a corner.
    * - H4
      - The comparator's 11.36 ohm sense resistor makes 0.1 ohm of wire 0.88%
        of the target, and a bus fed at one end adds about 1.9%, which
        capacitance-only extraction cannot show.
      - serious
-     - For the release that draws the comparator: a sense tap at every piece
-       through equal wires, with the drops computed from the drawn widths.
-     - Not built in this release.
+     - A Kelvin tap of 3.5 ohm at every head of every sense piece, into hubs
+       over the reference, and the reference's sink current on a route of its
+       own. The replica's ground return widened with a Metal1 to Metal4 plate
+       and a gnd pin between every two columns.
+     - Computed from the drawn widths by layout/comparator.py and
+       layout/replica.py: sense error +0.065% and the replica's worst ground
+       drop 0.128 mV (0.099% of a half's current), under 0.1% each with 22 mA
+       fed at the buses' centre labels and every gnd pin grounded. The
+       comparator's own row reads 22.001 to 22.006 mA, and comparator_decision
+       0.205 to 0.230%.
    * - H5
      - The plan's table gave hold_n the wrong sense. A series switch gated by
        it would tie vbias to gnd in hold and keep the replica off in a search.
      - moderate
      - hold is high in hold and hold_n low, and the circuit files name the
        signal that gates every switch.
-     - calibrate at tt: 65.07 mW and 27 cycles in the sign-off run, and
-       ``make recalibrate`` ends both searches on code 26 with 21.94 mA in
-       hold. In the powerup bench at tt hold rises 6.85 ns and hold_n falls
-       1.06 ns after done.
+     - calibrate at tt: 65.50 mW and 27 cycles in the sign-off run. On commit
+       6016988 ``make recalibrate`` ended both searches on code 26 with
+       21.94 mA in hold (not run again). In the powerup bench at tt hold
+       rises 7.67 ns and hold_n falls 1.13 ns after done.
 
 Stretch rows at the crossed corners
 -----------------------------------
