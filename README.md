@@ -117,7 +117,7 @@ The project needs `signoff`, the sign-off command installed on the chip machines
 | signoff/hold_shifter.toml | analog | DRC, LVS and extraction of the level shifter, its slowest switching at the corner's vddd |
 | signoff/beitaperdriver.toml | models | every locked row and the project's rows on the whole driver, with every drawn block from its extraction, fixed-seed mismatch where a row asks for it, and the circuit and logic faults |
 
-The driver's configuration takes the bias and calibration blocks from Magic's extraction with each transistor's fingers merged into one device (layout/merge_fingers.py, run by `make layout`), which keeps every capacitor and net, because the DAC alone extracts as 600 PSP instances against the 23 of its circuit and the driver's transients ran several times slower. signoff checks that each merged netlist matches its circuit and holds Magic's capacitance.
+The driver's configuration takes the bias and calibration blocks from Magic's extraction with each transistor's fingers merged into one device (layout/merge_fingers.py, run by `make layout`), which keeps every capacitor and net, because the DAC alone extracts as 600 PSP instances against the 23 of its circuit and the driver's transients ran several times slower. signoff matches each merged netlist against its circuit with netgen before it simulates it, and requires it to hold at least half of Magic's capacitance.
 
 Each includes its locked limits file (the specification's corners and rows, kept unchanged). The faults are patches under tests/faults:
 
