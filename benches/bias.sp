@@ -1,10 +1,11 @@
 bias vbias and V_CAS at the reset code's current
 
 * SUPPLIES AND REFERENCE
-* Every source ramps up from zero in a transient with no operating point. The
-* thermal nodesets of benches/thermal/xbias.inc do not reach the extraction's
-* HBTs, and an operating point without them ends in the self-heating NaN at
-* ss_hot and ff_cold, from the junction start and from zero alike.
+* Every source ramps up from zero in a transient with no operating point.
+* Nodesets on the thermal nodes of a block at the deck's top level do not reach
+* the extraction's HBTs, and an operating point without them ends in the
+* self-heating NaN at ss_hot and ff_cold, from the junction start and from zero
+* alike.
 vcc vcc 0 pwl(0 0 2u {vdd})
 vcc_pa vcc_pa 0 pwl(0 0 2u {vdd})
 vddd vddd 0 pwl(0 0 2u {vddd})
