@@ -117,7 +117,7 @@ The project needs `signoff`, the sign-off command installed on the chip machines
 | signoff/hold_shifter.toml | analog | DRC, LVS and extraction of the level shifter, its slowest switching at the corner's vddd |
 | signoff/beitaperdriver.toml | models | every locked row and the project's rows on the whole driver, with every drawn block from its extraction, fixed-seed mismatch where a row asks for it, and the circuit and logic faults |
 
-The driver's configuration takes the bias and calibration blocks from Magic's extraction with each transistor's fingers merged into one device (layout/merge_fingers.py, run by `make layout`), which keeps every capacitor and net, because the DAC alone extracts as 600 PSP instances against the 23 of its circuit and the driver's transients ran several times slower. signoff matches each merged netlist against its circuit with netgen before it simulates it, and requires it to hold at least half of Magic's capacitance.
+The driver's configuration takes the bias and calibration blocks from Magic's extraction with each transistor's fingers merged into one device (layout/merge_fingers.py, run by `make merged`), which keeps every capacitor and net, because the DAC alone extracts as 600 PSP instances against the 23 of its circuit and the driver's transients ran several times slower. signoff matches each merged netlist against its circuit with netgen before it simulates it, and requires it to hold at least half of Magic's capacitance.
 
 Each includes its locked limits file (the specification's corners and rows, kept unchanged). The faults are patches under tests/faults:
 
@@ -146,7 +146,8 @@ make test             # the tests: pytest, then signoff run on every configurati
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws every block into build/layout/ (`make build` runs it), prints each one's area and drop, and writes the merged extractions into build/merged/ |
+| `make layout` | draws every block into build/layout/ and prints each one's size and drop |
+| `make merged` | extracts the bias and calibration blocks through their own configurations and writes them with merged fingers into build/merged/ (`make build` runs it after `make layout`) |
 | `make review` | the design-review benches through `signoff sim` (code sweep, V_CAS load, power, settling, comparator, one cell, line taps, vcas rail, 300-sample mismatch), results in build/review/ (doc/review_runs.md) |
 | `make crossed` | each block's shortest bench at the crossed corners of benches/crossed.toml (doc/design_review.rst) |
 | `make eye` | the model's PRBS eye records at the four corners, results and eye plots in build/eye/ |
