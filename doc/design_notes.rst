@@ -605,8 +605,11 @@ point at 0 C: gmin stepping, true gmin stepping, source stepping and the
 transient operating point all failed, after 12 minutes. The bench now sweeps
 the temperature from the corner's to the other end in 5 C steps with the code
 held, so every point starts from the last, as the die warms or cools. A sample
-that converged either way reads 22.7777 mA both ways, and all 40 samples now
-converge.
+that converged either way reads 22.7777 mA both ways, and all 40 samples of the
+driver now converge. The planted hold fault is not mended by it: in the
+clean-clone run of c7342eb two ss_cold samples of the patched driver found no
+operating point at the sweep's first point, which is solved afresh like any
+other, so the fault stands on the pending list.
 
 Tied-off dummies in the thin-oxide measure
 ------------------------------------------

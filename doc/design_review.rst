@@ -297,7 +297,9 @@ bias and calibration blocks schematic).
        common-base collectors.
      - hold_balance, 10 samples a corner: -0.168 to +0.061% over all 40 samples, against 0.5%.
        hold_drift: 21.18 to 22.78 mA over all 40 samples. The planted fault hold_dummy_pairs (the 18-pair
-       ratio, with the bias block's layout and extraction rebuilt) is caught by hold_balance.
+       ratio, with the bias block's layout and extraction rebuilt) was not counted as caught in the
+       clean-clone run of c7342eb: 2 of its 40 runs (ss_cold samples 5 and 7) found no operating point
+       at the start of the hold bench's temperature sweep, so hold_balance gave no value there.
    * - H2
      - Hold power at ff_cold with a dummy half from vcc and the comparator's
        reference sink left on came to 70.1 mW, over the 70 mW row.

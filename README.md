@@ -128,7 +128,7 @@ Each includes its locked limits file (the specification's corners and rows, kept
 | the 32 units of the DAC's bit 5 strapped to the fixed leg's source track | LVS of the DAC |
 | the base line's dump rppd drawn ten times too long (about 500 ohm) | the model's S21 (model_gain), which falls to 3.7 to 7.4 dB |
 | the controller taking cmp with the wrong sign | the controller's testbench (logic_bench) |
-| the dummy's sink mirroring the replica's 18 pairs instead of its 36 halves | the change of the cells' current into hold (hold_balance) |
+| the dummy's sink mirroring the replica's 18 pairs instead of its 36 halves | meant for the change of the cells' current into hold (hold_balance); not counted as caught in the clean-clone run of c7342eb, because 2 of its 40 runs (ss_cold samples 5 and 7) found no operating point at the start of the hold bench's temperature sweep |
 
 ## Use
 
