@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import (BASE_Y, FEED_PITCH, NPN_BOTTOM, NPN_TOP, RESISTOR_SPACE, ROOT, SHEET, VIA_OHM,  # noqa: E402
-                     Channel, Drawing, MosRow, exit_to_rail, parse, place, um)
+                     Channel, Drawing, MosRow, exit_to_rail, parse, um)
 
 SCHEMATIC = os.path.join(ROOT, "circuits/bias.spice")
 
@@ -196,7 +196,7 @@ def main(path):
         if not grounded:
             # substrate tie of its own, below the source bar
             tap_y = row.y - 2.7
-            place(d, "ptap1", {"w": um(row.right - x0), "l": "0.78u"}, x0, tap_y)
+            d.pcell("ptap1", {"w": um(row.right - x0), "l": "0.78u"}, x0, tap_y)
             channel.join("gnd", "Metal1", tap_y + 0.1, tap_y + 0.68, x0 + 0.5)
         y = row.top + 1.5
 

@@ -57,7 +57,7 @@ class Canvas(Drawing):
         super().label(name, text, snap(x1), snap(y1), snap(x2), snap(y2))
 
     def pcell(self, name, params, x, y):
-        super().pcell(name, params, snap(x), snap(y))
+        return super().pcell(name, params, snap(x), snap(y))
 
 
 def boxes(layout, cell, layer):
@@ -216,12 +216,7 @@ def stack_ohm(layer, y1, y2):
 def mos(d, router, device, params, x, y, side, nets):
     """MOS PCell with its sources strapped below on Metal1, its drains above on Metal2 and its
     gates on a poly bar above the channel; returns the right edge and the top."""
-    model = MOS_CELLS[device["model"].lower()]
-    key = (model, tuple(sorted(params.items())))
-    if key not in d.pcells:
-        d.pcells[key] = d.layout.create_cell(model, "SG13_dev", params)
-    cell = d.pcells[key]
-    d.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+    cell = d.pcell(MOS_CELLS[device["model"].lower()], params, x, y)
     drain, gate, source = nets[:3]
     strips = [b for b in boxes(d.layout, cell, GDS["Metal1"]) if b[1] == 0.0]
     polys = boxes(d.layout, cell, GDS["GatPoly"])

@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import (ROOT, SHEET, Channel, Drawing, MosRow, base, contact, geometry, parse,  # noqa: E402
-                     place, um)
+                     um)
 
 SCHEMATIC = os.path.join(ROOT, "circuits/dac.spice")
 
@@ -86,10 +86,10 @@ class Array:
         d = self.d
         sink = {"w": self.sink["text"]["w"], "l": self.sink["text"]["l"], "ng": "1"}
         switch = {"w": self.switch["text"]["w"], "l": self.switch["text"]["l"], "ng": "1"}
-        cell = place(d, "nmosHV", sink, x, y)
+        cell = d.pcell("nmosHV", sink, x, y)
         columns, strips = geometry(cell, d)
         sx = x + SWITCH_X
-        place(d, "nmos", switch, sx, y - 0.5)
+        d.pcell("nmos", switch, sx, y - 0.5)
         gate = (strips[0][0] + strips[0][1]) / 2 + x
         source = (columns[0][0] + columns[0][1]) / 2 + x
         drain = (columns[-1][0] + columns[-1][1]) / 2 + x
@@ -147,7 +147,7 @@ class Array:
 
             # ground strap on Metal1 to Metal3, ptap along it
             low, high = y + STRAP_LOW, y + STRAP_HIGH
-            place(d, "ptap1", {"w": um(self.right - self.x0), "l": "0.78u"}, self.x0, high - 0.69)
+            d.pcell("ptap1", {"w": um(self.right - self.x0), "l": "0.78u"}, self.x0, high - 0.69)
             d.rect("Metal1", self.x0, low, self.right, high)
             for index, name in enumerate(("Metal2", "Metal3")):
                 d.rect(name, self.x0, low, self.right + 3.0, high - 0.8)

@@ -126,10 +126,12 @@ class Drawing:
             self.via_array(index, x - w / 2, y - w / 2, x + w / 2, y + w / 2)
 
     def pcell(self, name, params, x, y):
+        """Place a PCell of the kit, each variant made once, and return it."""
         key = (name, tuple(sorted(params.items())))
         if key not in self.pcells:
             self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
         self.top.insert(pya.DCellInstArray(self.pcells[key].cell_index(), pya.DTrans(x, y)))
+        return self.pcells[key]
 
     def cmim(self, device, x, y):
         """MIM with its lower left corner at (x, y)."""
@@ -395,16 +397,6 @@ def geometry(cell, d):
     return columns, strips
 
 
-def place(d, name, params, x, y):
-    """Place a PCell and return it."""
-    key = (name, tuple(sorted(params.items())))
-    if key not in d.pcells:
-        d.pcells[key] = d.layout.create_cell(name, "SG13_dev", params)
-    cell = d.pcells[key]
-    d.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-    return cell
-
-
 def um(value):
     return f"{value:.4g}u"
 
@@ -482,7 +474,7 @@ class MosRow:
             elif abs(self.width - finger) > 1e-6:
                 raise SystemExit(f"{name}: fingers of {finger} um in a row of {self.width} um")
             params = {"w": um(finger * fingers), "l": device["text"]["l"], "ng": str(fingers)}
-            cell = place(d, "pmosHV" if self.pmos else "nmosHV", params, x, y)
+            cell = d.pcell("pmosHV" if self.pmos else "nmosHV", params, x, y)
             columns, strips = geometry(cell, d)
             self.wire(x, columns, strips, diode=device["nets"][0] == self.gate)
             self.columns[name] += [(x + (a + b) / 2) for a, b in columns[0::2]]
@@ -498,7 +490,7 @@ class MosRow:
         w = self.width
         if self.pmos:
             for tap in self.taps:
-                place(d, "ntap1", {"w": "1u", "l": um(w)}, tap, y)
+                d.pcell("ntap1", {"w": "1u", "l": um(w)}, tap, y)
                 d.rect("Metal1", tap + 0.08, y - 0.6, tap + 0.92, y + 0.2)
             base(d, "NWell", x0, y - 0.62, self.right, y + w + 0.72)
             base(d, "ThickGateOx", x0, y - 0.62, self.right, y + w + 0.72)
@@ -506,7 +498,7 @@ class MosRow:
             base(d, "ThickGateOx", x0 - 0.27, y - 0.52, self.right + 0.27, y + w + 0.72)
             # An NMOS whose source is not gnd gets no tap under its source bar, which the tap would short.
             if tap:
-                place(d, "ptap1", {"w": um(self.right - x0), "l": "0.78u"}, x0, y - 0.6 - hs - 0.5)
+                d.pcell("ptap1", {"w": um(self.right - x0), "l": "0.78u"}, x0, y - 0.6 - hs - 0.5)
         d.rect("Metal1", x0, y - 0.6 - hs, self.right, y - 0.6)
         if hs > 1.0:
             for index, name in enumerate(("Metal2", "Metal3")):

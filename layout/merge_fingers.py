@@ -74,6 +74,11 @@ def merge(text):
     return "\n".join(out) + "\n"
 
 
+def mos_count(text):
+    models = (line.split()[5:6] for line in logical_lines(text))
+    return sum(1 for model in models if model and model[0].lower() in MOS_MODELS)
+
+
 def render(group):
     params = dict(group["params"])
     for name in SUMMED:
@@ -89,9 +94,7 @@ def main(source, target):
     merged = merge(text)
     with open(target, "w") as handle:
         handle.write(merged)
-    before = sum(1 for line in logical_lines(text) if len(line.split()) > 5 and line.split()[5].lower() in MOS_MODELS)
-    after = sum(1 for line in merged.splitlines() if len(line.split()) > 5 and line.split()[5].lower() in MOS_MODELS)
-    print(f"{target}: {before} MOS fingers merged into {after} devices")
+    print(f"{target}: {mos_count(text)} MOS fingers merged into {mos_count(merged)} devices")
 
 
 if __name__ == "__main__":
