@@ -4,23 +4,14 @@ beitaperdriver power-up calibration with the controller, into hold
 
 .include benches/power_up.inc
 
-* CLOCK AND RESET
+* RESET
 * Reset is released at 1010 ns, halfway through a clock cycle. The bias chain
 * is still drifting by several percent 100 ns after the supplies are up, so the
 * power-up reset is held for 1 us.
-vclock clock_drive 0 pulse(0 {vddd} 0 100p 100p 9.9n 20n)
-rclock clock_drive clk 50
 vreset reset_drive 0 pwl(0 0 1010n 0 1010.1n {vddd})
 rreset reset_drive rst_n 50
 
-* CONTROLLER
-.model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
-.model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bias_cal.vvp"] delay=100p
-abridge_in [clk rst_n cmp] [clk_d rst_n_d cmp_d] to_logic
-acontroller [clk_d rst_n_d cmp_d] [code5_d code4_d code3_d code2_d code1_d code0_d done_d] controller
-abridge_out [code5_d code4_d code3_d code2_d code1_d code0_d done_d]
-+ [code5 code4 code3 code2 code1 code0 done] to_analog
+.include benches/controller.inc
 
 xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp done beitaperdriver
 
@@ -29,8 +20,9 @@ xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp
 * the same figures to every printed digit
 option klu
 save v(rst_n) v(done) v(cmp) v(half) v(vcc_pa) v(vcc) v(vddd) i(vcc_pa) i(vcc) i(vddd) l.xdut.xchoke.xl.lcoil#branch
-* The run starts unpowered (uic), so no operating point is solved at zero supply
-tran 100p 1800n 0 1n uic
+* The run starts unpowered (uic), so no operating point is solved at zero
+* supply. A step of at most 2 ns moves no figure by more than 0.004% from 1 ns.
+tran 100p 1800n 0 2n uic
 
 * The choke carries the cells' current alone, so it is measured there
 let cells = l.xdut.xchoke.xl.lcoil#branch * 1000

@@ -28,7 +28,7 @@ let stop = coarse + 600u
 set lower = $&start
 set upper = $&stop
 
-dc irep $lower $upper 20u
+dc irep $lower $upper 40u
 let level = v(cmp) / v(vddd)
 meas dc medium when level = 0.5
 let start = medium - 30u
@@ -36,8 +36,8 @@ let stop = medium + 30u
 set lower = $&start
 set upper = $&stop
 
-* 0.0026 % of the target a step
-dc irep $lower $upper 500n
+* 0.0045 % of the target a step
+dc irep $lower $upper 1u
 let level = v(cmp) / v(vddd)
 meas dc flip when level = 0.5
 let decision_ma = flip * 1000

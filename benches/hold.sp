@@ -47,20 +47,21 @@ echo "hold_current_ma = $&held"
 echo "hold_balance_pct = $&balance_pct"
 
 * OTHER END OF THE TEMPERATURE RANGE
-* The die is swept there in 5 C steps, each point starting from the last, as
-* it warms or cools. An operating point solved afresh at the other end lost an
-* ss_hot sample at 0 C with the drawn blocks, through gmin and source stepping
-* and the transient operating point. The devices hold the sweep's last point.
+* The die is swept there in equal steps of at most 5 C, each point starting
+* from the last, as it warms or cools. An operating point solved afresh at the
+* other end lost an ss_hot sample at 0 C with the drawn blocks, through gmin
+* and source stepping and the transient operating point. The devices hold the
+* sweep's last point, which is the other end.
 alterparam done = 1
 reset
 option noopiter
 if corner_temp > 50
   let other_end = 0
-  let temp_step = -5
 else
   let other_end = 85
-  let temp_step = 5
 end
+let temp_steps = ceil(abs(other_end - corner_temp) / 5)
+let temp_step = (other_end - corner_temp) / temp_steps
 dc temp $&corner_temp $&other_end $&temp_step
 .include benches/currents.inc
 let drifted = cells * 1000

@@ -4,30 +4,21 @@ beitaperdriver recalibration from hold after a reset pulse
 
 .include benches/power_up.inc
 
-* CLOCK AND RESET
+* RESET
 * The power-up reset is released at 1010 ns and done rises near 1540 ns. At
 * 1810 ns, in hold, rst_n falls for 1 us, which drops done and brings the
 * replica and comparator back before the second search.
-vclock clock_drive 0 pulse(0 {vddd} 0 100p 100p 9.9n 20n)
-rclock clock_drive clk 50
 vreset reset_drive 0 pwl(0 0 1010n 0 1010.1n {vddd} 1810n {vddd} 1810.1n 0 2810n 0 2810.1n {vddd})
 rreset reset_drive rst_n 50
 
-* CONTROLLER
-.model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
-.model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bias_cal.vvp"] delay=100p
-abridge_in [clk rst_n cmp] [clk_d rst_n_d cmp_d] to_logic
-acontroller [clk_d rst_n_d cmp_d] [code5_d code4_d code3_d code2_d code1_d code0_d done_d] controller
-abridge_out [code5_d code4_d code3_d code2_d code1_d code0_d done_d]
-+ [code5 code4 code3 code2 code1 code0 done] to_analog
+.include benches/controller.inc
 
 xdut rf_in rf_out vcc_pa vcc vddd 0 iref code5 code4 code3 code2 code1 code0 cmp done beitaperdriver
 
 .control
 option klu
 save v(done) v(half) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) l.xdut.xchoke.xl.lcoil#branch
-tran 100p 3600n 0 1n uic
+tran 100p 3600n 0 2n uic
 
 let cells = l.xdut.xchoke.xl.lcoil#branch * 1000
 meas tran t_first when v(done)=v(half) rise=1

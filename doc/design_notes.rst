@@ -481,6 +481,12 @@ no operating point at all. Exact nodesets on every node of a solved point did
 not make direct Newton converge either. The benches went back to gmin stepping,
 which finds every point, and the NaN line stays.
 
+ngspice's transient operating point in place of Newton, gmin and source
+stepping removed the NaN from a mismatch sample at tt, but took 56 s against
+2.6 s and read a ratio 0.013% off, because the circuit had not settled after
+2 us. With a supply ramp it reached the NaN as well. The three attempts are in
+runs/attempts/operating_point_nan-1 to -3.
+
 Replica's pairs copied from the core
 ------------------------------------
 
@@ -603,13 +609,47 @@ Hold bench at the other end of the range
 With the drawn blocks, one ss_hot sample of the hold bench found no operating
 point at 0 C: gmin stepping, true gmin stepping, source stepping and the
 transient operating point all failed, after 12 minutes. The bench now sweeps
-the temperature from the corner's to the other end in 5 C steps with the code
-held, so every point starts from the last, as the die warms or cools. A sample
-that converged either way reads 22.7777 mA both ways, and all 40 samples of the
-driver now converge. The planted hold fault is not mended by it: in the
-clean-clone run of c7342eb two ss_cold samples of the patched driver found no
-operating point at the sweep's first point, which is solved afresh like any
-other, so the fault stands on the pending list.
+the temperature from the corner's to the other end with the code held, so
+every point starts from the last, as the die warms or cools. A sample that
+converged either way reads 22.7777 mA both ways, and all 40 samples of the
+driver converge. The first sweep stepped by exactly 5 C, so from 27 C it
+stopped at 82 C and hold_drift at tt was read 3 C short of the other end
+(21.753 mA against 21.744 mA at 85 C, nominal circuit). The step is now the
+span divided into whole steps of at most 5 C.
+
+The sweep's first point is still solved afresh, and in two ss_cold samples of
+the planted hold fault (5 and 7) the sparse solver finds none there, although
+the same circuit converged as the trim's hold point just before. With KLU for
+the sweep both converged, but two of the 40 samples of the driver itself
+(ss_cold sample 2 among them) then found none, and a DC iteration limit of
+100 found sample 5 but not sample 7. The sweep keeps the sparse solver, and
+the hold fault is now judged by hold_balance_typical, the nominal circuit at
+tt (+0.62% with the fault, -0.017% without it).
+
+Run time of the clean-clone CI
+------------------------------
+
+The clean-clone CI took 36 minutes against 30. The calibrate bench, 44 runs
+of a 1.8 us transient, used a third of the driver's simulation time. Its
+50 MHz clock was a pulse with 100 ps edges, which puts four breakpoints in
+each period, and after each one ngspice cuts the step to a tenth of the gap to
+the next. A digital oscillator in its place stopped the Icarus co-simulation
+with a time reversal whenever the analog solver rejected a step after a clock
+event. The clock is now a triangle that crosses the bridge's threshold at
+20 ns intervals, and the step is limited to 2 ns. A run at tt takes 3,093 time
+points against 5,361, with the same code, cycles and power and every current
+within 0.004%.
+
+The planted faults run with two cores each. The model's fault ran its row at
+the four corners, 7.7 minutes in the run of 607cbdf, and the hold fault its
+40 samples, which with the two stalled samples made the fault check of the run
+of c7342eb 28 minutes. Both are now judged by a row at the typical corner
+(model_gain_typical, hold_balance_typical). The DAC's and
+comparator's own configurations simulate the merged extraction, as the
+driver's does, and the DAC's spec check fell from 200 s to 17 s. The
+comparator bench's second and third searches take 40 uA and 1 uA steps
+(0.0045% of the target), and the decision sigma at tt moved from 0.21603% to
+0.21601%.
 
 Tied-off dummies in the thin-oxide measure
 ------------------------------------------

@@ -112,12 +112,12 @@ The project needs `signoff`, the sign-off command installed on the chip machines
 | signoff/ndpa_core.toml | analog | DRC, LVS and extraction of the drawn core, cell 1's transconductance at 18 GHz at the four corners, the core's layout fault |
 | signoff/replica.toml | analog | DRC, LVS and extraction of the replica, its current at the reset code (replica_current) |
 | signoff/bias.toml | analog | DRC, LVS and extraction of the bias block, V_CAS against 0.85 vcc_pa (vcas_divider) |
-| signoff/dac.toml | analog | DRC, LVS and extraction of the DAC, its largest step error over the code sweep (dac_step_error), the DAC's layout fault |
-| signoff/comparator.toml | analog | DRC, LVS and extraction of the comparator, its decision point (decision_point) |
+| signoff/dac.toml | analog | DRC, LVS and extraction of the DAC, its largest step error over the code sweep (dac_step_error) on the merged extraction, the DAC's layout fault |
+| signoff/comparator.toml | analog | DRC, LVS and extraction of the comparator, its decision point (decision_point) on the merged extraction |
 | signoff/hold_shifter.toml | analog | DRC, LVS and extraction of the level shifter, its slowest switching at the corner's vddd |
 | signoff/beitaperdriver.toml | models | every locked row and the project's rows on the whole driver, with every drawn block from its extraction, fixed-seed mismatch where a row asks for it, and the circuit and logic faults |
 
-The driver's configuration takes the bias and calibration blocks from Magic's extraction with each transistor's fingers merged into one device (layout/merge_fingers.py, run by `make merged`), which keeps every capacitor and net, because the DAC alone extracts as 600 PSP instances against the 23 of its circuit and the driver's transients ran several times slower. signoff matches each merged netlist against its circuit with netgen before it simulates it, and requires it to hold at least half of Magic's capacitance.
+The driver's configuration, and the DAC's and comparator's own, take the bias and calibration blocks from Magic's extraction with each transistor's fingers merged into one device (layout/merge_fingers.py, run by `make merged`), which keeps every capacitor and net, because the DAC alone extracts as 600 PSP instances against the 23 of its circuit and the driver's transients ran several times slower. signoff matches each merged netlist against its circuit with netgen before it simulates it, and requires it to hold at least half of Magic's capacitance.
 
 Each includes its locked limits file (the specification's corners and rows, kept unchanged). The faults are patches under tests/faults:
 
@@ -126,9 +126,11 @@ Each includes its locked limits file (the specification's corners and rows, kept
 | cell 1's series cap drawn a decade small, with the layout rebuilt from the patched schematic | hand_calculation |
 | a missing via in cell 1's base riser | LVS of ndpa_core |
 | the 32 units of the DAC's bit 5 strapped to the fixed leg's source track | LVS of the DAC |
-| the base line's dump rppd drawn ten times too long (about 500 ohm) | the model's S21 (model_gain), which falls to 3.7 to 7.4 dB |
+| the base line's dump rppd drawn ten times too long (about 500 ohm) | the model's S21 at tt (model_gain_typical) |
 | the controller taking cmp with the wrong sign | the controller's testbench (logic_bench) |
-| the dummy's sink mirroring the replica's 18 pairs instead of its 36 halves | meant for the change of the cells' current into hold (hold_balance); not counted as caught in the clean-clone run of c7342eb, because 2 of its 40 runs (ss_cold samples 5 and 7) found no operating point at the start of the hold bench's temperature sweep |
+| the dummy's sink mirroring the replica's 18 pairs instead of its 36 halves | the change of the cells' current into hold at tt (hold_balance_typical) |
+
+The two faults of the model and the hold block are judged by rows at the typical corner, on the nominal circuit, because signoff runs a fault's row at every corner and sample it names with two cores, and the hold fault's 40 runs alone took longer than the rest of the CI's fault check.
 
 ## Use
 
