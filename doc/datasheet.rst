@@ -280,10 +280,10 @@ Pulling rst_n low drops done at once. The replica, the comparator and the
 comparator's reference sink on nref need about 0.7 us to settle, inside the
 1 us reset that the operating conditions ask for. ``make recalibrate`` runs the
 recalibrate deck at tt, which pulls rst_n low for 1 us in hold. On commit
-6016988, with the bias and calibration blocks schematic, the first search and
-the one after the reset both ended on code 26, and the cells carried 21.94 mA
-in hold after each; it was not run again on the extracted blocks. The controller's testbench repeats the case at
-six targets and finds the code within one step each time.
+093d4ba, with every block extracted, the first search and the one after the
+reset both ended on code 27, and the cells carried 22.088 and 22.087 mA in
+hold after them. The controller's testbench repeats the case at six targets
+and finds the code within one step each time.
 
 Model and eye
 ~~~~~~~~~~~~~

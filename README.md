@@ -112,12 +112,12 @@ The project needs `signoff`, the sign-off command installed on the chip machines
 | signoff/ndpa_core.toml | analog | DRC, LVS and extraction of the drawn core, cell 1's transconductance at 18 GHz at the four corners, the core's layout fault |
 | signoff/replica.toml | analog | DRC, LVS and extraction of the replica, its current at the reset code (replica_current) |
 | signoff/bias.toml | analog | DRC, LVS and extraction of the bias block, V_CAS against 0.85 vcc_pa (vcas_divider) |
-| signoff/dac.toml | analog | DRC, LVS and extraction of the DAC, its largest step error over the code sweep (dac_step_error) on the merged extraction, the DAC's layout fault |
-| signoff/comparator.toml | analog | DRC, LVS and extraction of the comparator, its decision point (decision_point) on the merged extraction |
+| signoff/dac.toml | analog | DRC, LVS and extraction of the DAC, its largest step error over the code sweep (dac_step_error), the DAC's layout fault |
+| signoff/comparator.toml | analog | DRC, LVS and extraction of the comparator, its decision point (decision_point) |
 | signoff/hold_shifter.toml | analog | DRC, LVS and extraction of the level shifter, its slowest switching at the corner's vddd |
 | signoff/beitaperdriver.toml | models | every locked row and the project's rows on the whole driver, with every drawn block from its extraction, fixed-seed mismatch where a row asks for it, and the circuit and logic faults |
 
-The driver's configuration, and the DAC's and comparator's own, take the bias and calibration blocks from Magic's extraction with each transistor's fingers merged into one device (layout/merge_fingers.py, run by `make merged`), which keeps every capacitor and net, because the DAC alone extracts as 600 PSP instances against the 23 of its circuit and the driver's transients ran several times slower. signoff matches each merged netlist against its circuit with netgen before it simulates it, and requires it to hold at least half of Magic's capacitance.
+The driver's configuration takes the bias and calibration blocks from Magic's extraction with each transistor's fingers merged into one device (layout/merge_fingers.py, run by `make merged`), which keeps every capacitor and net, because the DAC alone extracts as 600 PSP instances against the 23 of its circuit and the driver's transients ran several times slower. signoff matches each merged netlist against its circuit with netgen before it simulates it, and requires it to hold at least half of Magic's capacitance.
 
 Each includes its locked limits file (the specification's corners and rows, kept unchanged). The faults are patches under tests/faults:
 

@@ -52,6 +52,12 @@ By default the core is simulated from its extraction, as in CI, and `make review
 On commit 6016988 (the hold mode, the core extracted), outside CI:
 
 - `make recalibrate` (the recalibrate bench at tt): the controller calibrates from power-up, done rises at 1540 ns, rst_n is pulled low in hold from 1810 to 2810 ns, and the second search raises done at 3340 ns. Both searches end on code 26, 0 codes apart (the limit is one step), and the cells carry 21.94 mA in hold after each.
+On commit 093d4ba (every block drawn and extracted, the bias and calibration blocks with merged fingers), outside CI:
+
+- `make recalibrate` (`signoff sim signoff/beitaperdriver.toml recalibrate --corner tt`, 2.7 minutes): done rises at 1540 ns and again at 3340 ns after rst_n is pulled low in hold from 1810 to 2810 ns. Both searches end on code 27, 0 codes apart, and the cells carry 22.088 and 22.087 mA in hold after them.
+
+On commit 6016988, as above:
+
 - The review bench power at the trimmed code with done low, four corners (`signoff sim signoff/beitaperdriver.toml power --corner tt,ss_hot,ss_cold,ff_cold`): 121.79 mW at tt (replica 54.83 mW), 115.75 mW at ss_hot, 115.39 mW at ss_cold and 128.07 mW at ff_cold (replica 57.64 mW). In hold the calibrate bench reads 65.07, 61.83, 61.93 and 68.54 mW in the sign-off run of the same commit.
 - `make review` was not run again on the hold mode. The code sweep, settling and comparator decks run in search (done low), and their circuits in search differ from those below only by the replica's feed switch, the dummy and the comparator's hold switches.
 
