@@ -644,10 +644,11 @@ The planted faults run with two cores each. The model's fault ran its row at
 the four corners, 7.7 minutes in the run of 607cbdf, and the hold fault its
 40 samples, which with the two stalled samples made the fault check of the run
 of c7342eb 28 minutes. Both are now judged by a row at the typical corner
-(model_gain_typical, hold_balance_typical). The DAC's and
-comparator's own configurations simulate the merged extraction, as the
-driver's does, and the DAC's spec check fell from 200 s to 17 s. The
-comparator bench's second and third searches take 40 uA and 1 uA steps
+(model_gain_typical, hold_balance_typical). The DAC's and comparator's own
+configurations still simulate Magic's extraction. The merged one took the
+DAC's spec check from 200 s to 17 s, but make merged extracts through those
+configurations, and signoff extract refuses one whose merged netlist is not
+yet written. The comparator bench's second and third searches take 40 uA and 1 uA steps
 (0.0045% of the target), and the decision sigma at tt moved from 0.21603% to
 0.21601%.
 
