@@ -6,12 +6,17 @@ vddd vddd 0 {vddd}
 iref vcc iref 100u
 
 * CODE PINS
-vcode5 code5_drive 0 0
-vcode4 code4_drive 0 0
-vcode3 code3_drive 0 0
-vcode2 code2_drive 0 0
-vcode1 code1_drive 0 0
-vcode0 code0_drive 0 0
+* One swept source holds the code and each pin takes its bit from it, so the
+* code sweep is one DC sweep whose every point starts from the last. Swept as
+* separate operating points, the 600 fingers of the extraction took 50 s a
+* corner.
+vcode code 0 0
+bcode5 code5_drive 0 v = {vddd} * (floor((v(code) + 0.25) / 32) - 2 * floor((v(code) + 0.25) / 64))
+bcode4 code4_drive 0 v = {vddd} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))
+bcode3 code3_drive 0 v = {vddd} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
+bcode2 code2_drive 0 v = {vddd} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
+bcode1 code1_drive 0 v = {vddd} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
+bcode0 code0_drive 0 v = {vddd} * (floor((v(code) + 0.25) / 1) - 2 * floor((v(code) + 0.25) / 2))
 rcode5 code5_drive code5 50
 rcode4 code4_drive code4 50
 rcode3 code3_drive code3 50
@@ -26,26 +31,8 @@ vload vbias 0 1.1
 xdac vcc vddd 0 iref nref code5 code4 code3 code2 code1 code0 vbias dac
 
 .control
-* The code pins are altered between operating points, because a reset reloads
-* the extracted netlist and costs seconds a code. Every analysis opens a plot
-* of its own, so the sweep's vectors are kept in const.
-let current = vector(64)
-let code = 0
-let high = 0
-op
-let const.high = v(vddd)
-while const.code < 64
-  let rest = const.code
-  foreach bit 0 1 2 3 4 5
-    let level = const.high * (rest - 2 * floor(rest / 2))
-    alter vcode$bit dc = $&level
-    let rest = floor(rest / 2)
-  end
-  op
-  let const.current[const.code] = i(vload)
-  let const.code = const.code + 1
-end
-setplot const
+dc vcode 0 63 1
+let current = i(vload)
 
 let lsb = (current[63] - current[0]) / 63
 let worst = 0

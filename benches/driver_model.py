@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import matplotlib
@@ -61,22 +62,30 @@ def main():
     includes = [header, netlist]
 
     # BLOCK SIMULATIONS
-    elements = line_elements()
-    simulate(run, "lines", lines_deck(elements, includes))
-    admittances = read_element_admittances(run / "lines.txt", elements)
-    base, collector = ndpa.lines_from_elements(admittances)
+    # The whole driver's deck needs nothing from the block decks, so it runs
+    # beside them, and the bench takes the time of the longest chain alone.
+    driver = start(run, "driver", deck_with(ROOT / "benches/model/driver.sp", includes))
+    try:
+        elements = line_elements()
+        simulate(run, "lines", lines_deck(elements, includes))
+        admittances = read_element_admittances(run / "lines.txt", elements)
+        base, collector = ndpa.lines_from_elements(admittances)
 
-    log = simulate(run, "cells", deck_with(ROOT / "benches/model/cells.sp", includes))
-    echo(log, "trim_code", "cells_trim_code")
-    echo(log, "cells_ma", "cells_ma")
-    frequencies, cell_y = read_cell_admittances(run / "cells_low.txt", run / "cells_band.txt", run / "cells_high.txt")
+        log = simulate(run, "cells", deck_with(ROOT / "benches/model/cells.sp", includes))
+        echo(log, "trim_code", "cells_trim_code")
+        echo(log, "cells_ma", "cells_ma")
+        frequencies, cell_y = read_cell_admittances(run / "cells_low.txt", run / "cells_band.txt",
+                                                    run / "cells_high.txt")
 
-    vbias = number(log, "vbias_v")
-    print(f"vbias_v = {vbias:.6f}")
-    simulate(run, "drive", deck_with(ROOT / "benches/model/drive.sp", includes, [f".param vbias_cal={vbias:.6f}"]))
-    curve = compression_curve(run / "drive.txt")
+        vbias = number(log, "vbias_v")
+        print(f"vbias_v = {vbias:.6f}")
+        simulate(run, "drive", deck_with(ROOT / "benches/model/drive.sp", includes, [f".param vbias_cal={vbias:.6f}"]))
+        curve = compression_curve(run / "drive.txt")
+    except BaseException:
+        driver.process.kill()
+        raise
 
-    log = simulate(run, "driver", deck_with(ROOT / "benches/model/driver.sp", includes))
+    log = finish(driver)
     echo(log, "trim_code", "driver_trim_code")
     driver_s21 = complex(number(log, "driver_s21_re"), number(log, "driver_s21_im"))
 
@@ -248,17 +257,31 @@ def deck_with(path, includes, extra=()):
     return "\n".join([lines[0]] + [f".include {path}" for path in includes] + list(extra) + body) + "\n"
 
 
-def simulate(run, name, deck):
+Simulation = namedtuple("Simulation", "run name process log")
+
+
+def start(run, name, deck):
     (run / f"{name}.sp").write_text(deck)
-    with open(run / f"{name}.log", "w") as log:
-        # Without stdbuf a message on stderr can land inside a printed number
-        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log,
-                                stderr=subprocess.STDOUT)
+    log = open(run / f"{name}.log", "w")
+    # Without stdbuf a message on stderr can land inside a printed number
+    process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log,
+                               stderr=subprocess.STDOUT)
+    return Simulation(run, name, process, log)
+
+
+def finish(simulation):
+    run, name, process, log = simulation
+    returncode = process.wait()
+    log.close()
     text = (run / f"{name}.log").read_text()
     errors = re.findall(r"^(?:Error|.*\berror\b).*$", text, re.MULTILINE | re.IGNORECASE)
-    if result.returncode != 0 or errors:
-        sys.exit(f"ngspice failed on {name}.sp (exit {result.returncode}): {errors[:3]}, see {run / name}.log")
+    if returncode != 0 or errors:
+        sys.exit(f"ngspice failed on {name}.sp (exit {returncode}): {errors[:3]}, see {run / name}.log")
     return text
+
+
+def simulate(run, name, deck):
+    return finish(start(run, name, deck))
 
 
 def number(text, name):

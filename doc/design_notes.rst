@@ -648,9 +648,20 @@ of c7342eb 28 minutes. Both are now judged by a row at the typical corner
 configurations still simulate Magic's extraction. The merged one took the
 DAC's spec check from 200 s to 17 s, but make merged extracts through those
 configurations, and signoff extract refuses one whose merged netlist is not
-yet written. The comparator bench's second and third searches take 40 uA and 1 uA steps
-(0.0045% of the target), and the decision sigma at tt moved from 0.21603% to
-0.21601%.
+yet written. The DAC's bench instead sweeps the code as one DC sweep, each pin
+a bit of one swept source, in place of 64 operating points: its spec check
+took 27 s for the four corners against 212 s, with the same step errors. The
+comparator benches' second and third searches take 40 uA and 1 uA steps
+(0.0045% of the target); the decision sigma at tt moved from 0.21603% to
+0.21601%, and the block's decision point by at most 1 uA. The model bench runs
+the whole driver's deck beside its block decks, so a run at tt takes the 3.3
+minutes of the cells and drive decks.
+
+The clean-clone run of 8cfd325, with the new clock and the typical fault rows
+but before the DAC, comparator and model changes, took 30.5 minutes: 1.3 minutes to build and test in Python, 1.5
+minutes in which signoff matches the driver's extracted blocks one after
+another, 22.8 minutes of the driver's simulations and 4.9 minutes of faults,
+of which the model's took 4.8.
 
 Tied-off dummies in the thin-oxide measure
 ------------------------------------------
