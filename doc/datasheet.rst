@@ -109,7 +109,7 @@ The transistor, model-agreement, controller and flow figures are from
 ``signoff run signoff/beitaperdriver.toml`` and the layout figures from the
 drawn blocks' own configurations (signoff/ndpa_core.toml, replica.toml,
 bias.toml, dac.toml, comparator.toml and hold_shifter.toml), all as ``bash
-.ci/run`` runs them in a clean clone of commit 607cbdf, read from their
+.ci/run`` runs them in a clean clone of commit 4da8e6b, read from their
 spec/table.md and spec/values.csv, and for the model's own figures from the
 model bench's logs (spec/model/CORNER/command.log). In that run every block
 with transistors (ndpa_core, the replica, the bias block, the DAC, the
@@ -248,8 +248,8 @@ The figures are from the same sign-off run. Power in hold is from the
 calibrate bench's nominal run, the change into hold and the current at the
 other end of the temperature range from the hold bench (a DC bench that
 trims as the controller does, compares the last search step with hold, then
-sweeps the temperature to the other end of the range in 5 C steps with the
-code held), 10 samples a corner, and the
+sweeps the temperature to the other end of the range in equal steps of at
+most 5 C with the code held), 10 samples a corner, and the
 dummy's start from the powerup bench.
 
 =============================================  =============  ================  ================  ================  ================
@@ -259,17 +259,20 @@ Power from every supply in hold, RF off (mW)   at most 70     65.50             
 Power during the search, trimmed code (mW)     printed        121.79            115.75            115.39            128.07
 Change of the cells' current into hold (%)     within 0.5     -0.067 to +0.029  -0.168 to -0.017  -0.125 to -0.002  +0.005 to +0.061
 Other end of the range                         none           85 C              0 C               85 C              85 C
-Cells' current there, code held, in hold (mA)  20.9 to 23.1   21.47 to 22.08    22.27 to 22.78    21.18 to 21.70    21.72 to 22.22
+Cells' current there, code held, in hold (mA)  20.9 to 23.1   21.45 to 22.07    22.27 to 22.78    21.18 to 21.70    21.72 to 22.22
 Dummy half's emitter at 1 us (V)               at least 0.07  0.108             0.114             0.115             0.100
 =============================================  =============  ================  ================  ================  ================
+
+The nominal circuit at tt changes by -0.017% into hold (hold_balance_typical,
+the row that judges the planted hold fault, which takes it to +0.62%).
 
 The power during the search is from the review bench power (``signoff sim
 signoff/beitaperdriver.toml power``) at the trimmed code with done low, on
 commit 6016988 with the bias and calibration blocks schematic; it was not run
 again on their extractions. Power in hold at ff_cold is 0.14 mW under its row,
 and 1.32 mW above the 68.54 mW of that commit; the cause was not isolated.
-Moving the temperature with the code held changes the cells' current by -1.00
-to -0.75% at tt, +2.30 to +2.79% from ss_hot to 0 C, -2.70 to -2.23% from
+Moving the temperature with the code held changes the cells' current by -1.04
+to -0.79% at tt, +2.30 to +2.79% from ss_hot to 0 C, -2.70 to -2.23% from
 ss_cold to 85 C and -0.14 to +0.20% at ff_cold, the drift of
 the HBTs and resistors, which the calibration cannot follow. ngspice heats each
 device by its own dissipation only, so the die's cooling when the replica's
@@ -405,16 +408,16 @@ comparator    713.4 x 196.7  140,290     sense error +0.065% through the Kelvin 
 hold_shifter  32.4 x 157.6   5,100       none at rest
 ============  =============  ==========  =======================================================
 
-===============================================  ==============  ======  ======  =======  =======
-Row of the block, on its extraction              Limit           tt      ss_hot  ss_cold  ff_cold
-===============================================  ==============  ======  ======  =======  =======
-ndpa_core: cell 1 transconductance, 18 GHz (mS)  at least 80     93.3    84.7    90.1     101.9
-replica: current at the reset code (mA)          20.6 to 22.4    21.44   21.04   21.34    21.74
-bias: V_CAS less 0.85 vcc_pa (mV)                within 10       -0.08   +1.02   +0.38    -1.25
-dac: largest step error, codes 0 to 63 (LSB)     at most 0.25    0.0013  0.0014  0.0013   0.0012
-comparator: sense current at decision (mA)       21.89 to 22.11  22.004  22.001  22.002   22.006
-hold_shifter: slowest switching after done (ns)  at most 20      11.9    17.0    14.6     9.2
-===============================================  ==============  ======  ======  =======  =======
+===============================================  ==============  =======  =======  =======  =======
+Row of the block, on its extraction              Limit           tt       ss_hot   ss_cold  ff_cold
+===============================================  ==============  =======  =======  =======  =======
+ndpa_core: cell 1 transconductance, 18 GHz (mS)  at least 80     93.3     84.7     90.1     101.9
+replica: current at the reset code (mA)          20.6 to 22.4    21.44    21.04    21.34    21.74
+bias: V_CAS less 0.85 vcc_pa (mV)                within 10       -0.08    +1.02    +0.38    -1.25
+dac: largest step error, codes 0 to 63 (LSB)     at most 0.25    0.0013   0.0014   0.0013   0.0012
+comparator: sense current at decision (mA)       21.89 to 22.11  22.0045  22.0005  22.0015  22.0055
+hold_shifter: slowest switching after done (ns)  at most 20      11.9     17.0     14.6     9.2
+===============================================  ==============  =======  =======  =======  =======
 
 .. figure:: ndpa_core.png
 

@@ -662,6 +662,23 @@ but before the DAC, comparator and model changes, took 30.5 minutes: 1.3 minutes
 minutes in which signoff matches the driver's extracted blocks one after
 another, 22.8 minutes of the driver's simulations and 4.9 minutes of faults,
 of which the model's took 4.8.
+The clean-clone run of 4da8e6b, with all of the above, took 26.0 minutes on 8
+cores (172 CPU minutes): the driver's spec check 1,296 s and its faults 180 s,
+and the compression bench 6.7 minutes at tt and 6.7 at ss_hot. Every
+configuration ended SIGNOFF PASS with the same figures as the run of 607cbdf,
+apart from hold_drift at tt (now at 85 C) and the decision points above.
+
+Comparator error against the replica's dummies
+----------------------------------------------
+
+The comparator bench's post sets the replica's target from the common-emitter
+units that it counts in the circuits, and after the replica took its tied-off
+end dummies (H3) it counted 40 units there against the cells' 36. The target
+came out 10% high, every sample read an error near -9.9%, and the sigma of
+comparator_decision read 10% low (0.230% at ff_cold in the runs of 607cbdf and
+4da8e6b, 0.256% with the right target). The ``make crossed`` run on the drawn
+blocks showed the -9.9% mean. The post now leaves out a unit whose base is on
+gnd, with a test.
 
 Tied-off dummies in the thin-oxide measure
 ------------------------------------------

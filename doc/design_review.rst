@@ -271,7 +271,7 @@ Review of release 0.3 and of the hold mode
 H1 to H5 come from a reading of release 0.3 and of the plan's hold mode and
 drawn-block sections. H1, H2 and H5 belong to release 0.4, H3 and H4 to
 release 0.5, which draws the bias and calibration blocks. The results are from
-``bash .ci/run`` in a clean clone of commit 607cbdf (``signoff run`` of
+``bash .ci/run`` in a clean clone of commit 4da8e6b (``signoff run`` of
 signoff/beitaperdriver.toml and of each drawn block's configuration), at tt,
 ss_hot, ss_cold and ff_cold, with every block that has transistors taken from
 its extraction, except where a result names commit 6016988 (release 0.4, the
@@ -335,7 +335,7 @@ bias and calibration blocks schematic).
        layout/replica.py: sense error +0.065% and the replica's worst ground
        drop 0.128 mV (0.099% of a half's current), under 0.1% each with 22 mA
        fed at the buses' centre labels and every gnd pin grounded. The
-       comparator's own row reads 22.001 to 22.006 mA, and comparator_decision
+       comparator's own row reads 22.0005 to 22.0055 mA, and comparator_decision
        0.205 to 0.230%.
    * - H5
      - The plan's table gave hold_n the wrong sense. A series switch gated by

@@ -22,7 +22,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every block with transistors is drawn, and every figure below is simulated with ndpa_core, the replica, the bias block, the DAC, the comparator and the level shifter taken from their extracted layouts (capacitance only; the bias and calibration blocks with each transistor's fingers merged, as under Sign-off). The lines, dumps, DC blocks, choke and inductor models stay schematic, as the plan has it. The RF benches trim as the controller does and then take their figures in hold. The figures are from `signoff run signoff/beitaperdriver.toml` as `bash .ci/run` runs it (through `make test`) in a clean clone of commit 607cbdf, at the four locked corners (tt, ss_hot, ss_cold and ff_cold), and they are read from that run's build/signoff/beitaperdriver/spec/table.md and values.csv, and for the model's own figures from its run logs (spec/model/CORNER/command.log). That table reads "met on the schematic" for every row that simulates a circuit, because signoff marks a row schematic when any block of its bench has no layout, and the inductor model inductor_q15 has none (signoff/pending, extracted_status). `make typical` repeats the tt column of the main benches alone.
+Every block with transistors is drawn, and every figure below is simulated with ndpa_core, the replica, the bias block, the DAC, the comparator and the level shifter taken from their extracted layouts (capacitance only; the bias and calibration blocks with each transistor's fingers merged, as under Sign-off). The lines, dumps, DC blocks, choke and inductor models stay schematic, as the plan has it. The RF benches trim as the controller does and then take their figures in hold. The figures are from `signoff run signoff/beitaperdriver.toml` as `bash .ci/run` runs it (through `make test`) in a clean clone of commit 4da8e6b, at the four locked corners (tt, ss_hot, ss_cold and ff_cold), and they are read from that run's build/signoff/beitaperdriver/spec/table.md and values.csv, and for the model's own figures from its run logs (spec/model/CORNER/command.log). That table reads "met on the schematic" for every row that simulates a circuit, because signoff marks a row schematic when any block of its bench has no layout, and the inductor model inductor_q15 has none (signoff/pending, extracted_status). `make typical` repeats the tt column of the main benches alone.
 
 | Figure | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -55,9 +55,11 @@ The project's own rows, from the same run at the four corners:
 | Largest voltage across a thin-oxide MOS from power-up through a code step and hold | at most 1.65 V | 1.487 V (ff_cold, gate to drain of a DAC switch) |
 | Sigma of the comparator's decision error, 100 mismatch samples a corner | at most 0.5% | 0.230% (ff_cold) |
 | Model S21, lowest 2 to 18 GHz | at least 9 dB | 10.73 dB (ss_hot) |
+| The same at tt (model_gain_typical, which judges the lines' fault) | at least 9 dB | 12.09 dB |
 | Sigma of the cells-to-replica ratio, 100 mismatch samples a corner | at most 1.1% | 0.562% (ff_cold) |
 | Power in hold, RF off | at most 70 mW | 69.86 mW (ff_cold), 65.50 mW at tt |
 | Change of the cells' current into hold, 10 mismatch samples a corner | within 0.5% | -0.168 to +0.061% over all 40 samples |
+| The same at tt, nominal circuit (hold_balance_typical, which judges the hold fault) | within 0.5% | -0.017% |
 | Cells' current in hold with the code held at the other end of the temperature range, 10 samples a corner | 20.9 to 23.1 mA | 21.18 to 22.78 mA over all 40 samples |
 | Base-current dummy's emitter 1 us after the supplies start (its loop has started) | at least 0.07 V | 0.100 to 0.115 V |
 
@@ -69,12 +71,12 @@ Each drawn block also has its own configuration and row, judged on its own extra
 | replica | current at the reset code (2.44 mA into a four-half diode) | 20.6 to 22.4 mA | 21.44 mA | 21.04 mA | 21.34 mA | 21.74 mA |
 | bias | V_CAS less 0.85 vcc_pa at the reset code | within 10 mV | -0.08 mV | +1.02 mV | +0.38 mV | -1.25 mV |
 | dac | largest step error over codes 0 to 63 | at most 0.25 LSB | 0.0013 | 0.0014 | 0.0013 | 0.0012 |
-| comparator | sense current at the decision | 21.89 to 22.11 mA | 22.004 mA | 22.001 mA | 22.002 mA | 22.006 mA |
+| comparator | sense current at the decision | 21.89 to 22.11 mA | 22.0045 mA | 22.0005 mA | 22.0015 mA | 22.0055 mA |
 | hold_shifter | slowest switching of hold and hold_n after done, 5 pF each | at most 20 ns | 11.9 ns | 17.0 ns | 14.6 ns | 9.2 ns |
 
 The replica's tracking missed its row with units of one npn13G2 at 1.22 mA (1.075 to 1.135%, three recorded attempts in runs/attempts/replica_tracking-1 to -3), because each unit's current followed its drawn area with a slope of about 0.31 near high injection. Every unit is now a cascode pair of two half-current devices, which draw their areas apart at a lower slope (runs/attempts/replica_tracking-4), and the ratio's sigma is 0.54 to 0.56% over 100 samples a corner in the run above.
 
-Hold takes the replica and the comparator off the supplies. In hold the driver draws 65.50 mW at tt and 69.86 mW at ff_cold, 0.14 mW under the 70 mW row and 1.32 mW more at ff_cold than on commit 6016988 with the blocks schematic (the cause was not isolated). The search power at the trimmed code with done low was 121.79 mW at tt and 128.07 mW at ff_cold on commit 6016988, before the blocks were drawn (the review bench power), and was not run again. The hold bench trims as the controller does, compares the cells' current in the last search step with hold, and then sweeps the temperature to the other end of the range in 5 C steps with the code held; the base-current dummy keeps the change into hold within 0.17%, and the drift over temperature (-1.00 to -0.75% at tt, +2.30 to +2.79% from ss_hot to 0 C, -2.70 to -2.23% from ss_cold to 85 C, -0.14 to +0.20% at ff_cold) is that of the HBTs and resistors with a fixed code. `make recalibrate` pulls rst_n low for 1 us in hold at tt, and the second search ended on the same code (26) as the first on commit 6016988; it was not run again on the drawn blocks.
+Hold takes the replica and the comparator off the supplies. In hold the driver draws 65.50 mW at tt and 69.86 mW at ff_cold, 0.14 mW under the 70 mW row and 1.32 mW more at ff_cold than on commit 6016988 with the blocks schematic (the cause was not isolated). The search power at the trimmed code with done low was 121.79 mW at tt and 128.07 mW at ff_cold on commit 6016988, before the blocks were drawn (the review bench power), and was not run again. The hold bench trims as the controller does, compares the cells' current in the last search step with hold, and then sweeps the temperature to the other end of the range in equal steps of at most 5 C with the code held; the base-current dummy keeps the change into hold within 0.17%, and the drift over temperature (-1.04 to -0.79% at tt, +2.30 to +2.79% from ss_hot to 0 C, -2.70 to -2.23% from ss_cold to 85 C, -0.14 to +0.20% at ff_cold) is that of the HBTs and resistors with a fixed code. `make recalibrate` pulls rst_n low for 1 us in hold at tt, and on commit 093d4ba, every block extracted, the second search ended on the same code (27) as the first (doc/review_runs.md).
 
 ![S-parameters and group delay at the four corners](doc/sparam.png)
 
@@ -90,7 +92,7 @@ model/ndpa.py holds the hand calculation and the model in one set of equations: 
 
 ![The drawn core](doc/ndpa_core.png)
 
-Every transistor of the driver is drawn, each block by a short KLayout script in layout/ that reads every size from its circuit file and places the kit's npn13G2 cell and the SG13_dev PCells. The scripts share layout/drawing.py (the core's pair column and strap, via stacks, MOS rows and a routing channel). Only the lines, dumps, DC blocks, choke and inductor models stay schematic. Each script prints its size and the static drop that matters to its matching, computed from the drawn widths at the process specification's maximum sheet resistances, and the area is signoff's figure for the drawn cell (CELL.area_um2 in the clean-clone run of commit 607cbdf):
+Every transistor of the driver is drawn, each block by a short KLayout script in layout/ that reads every size from its circuit file and places the kit's npn13G2 cell and the SG13_dev PCells. The scripts share layout/drawing.py (the core's pair column and strap, via stacks, MOS rows and a routing channel). Only the lines, dumps, DC blocks, choke and inductor models stay schematic. Each script prints its size and the static drop that matters to its matching, computed from the drawn widths at the process specification's maximum sheet resistances, and the area is signoff's figure for the drawn cell (CELL.area_um2 in the clean-clone run of commit 4da8e6b):
 
 | Block | Script | Size (um) | Area (um2) | Drop that matters to matching |
 |---|---|---|---|---|
