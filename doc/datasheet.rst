@@ -208,7 +208,7 @@ Cell current at the reset code (mA)           printed       21.91 to 23.00  21.0
 Calibration time, 50 MHz cycles               at most 40    27              27              27              27
 Power from every supply in hold, RF off (mW)  at most 125   65.50           not run         not run         not run
 Cells-to-replica ratio, sigma (%)             at most 1.1   0.561           0.543           0.542           0.562
-Comparator decision error, sigma (%)          at most 0.5   0.216           0.206           0.205           0.230
+Comparator decision error, sigma (%)          at most 0.5   0.240           0.229           0.228           0.256
 Thin-oxide voltage, power-up to hold (V)      at most 1.65  1.365           1.284           1.349           1.487
 ============================================  ============  ==============  ==============  ==============  ==============
 

@@ -676,7 +676,7 @@ units that it counts in the circuits, and after the replica took its tied-off
 end dummies (H3) it counted 40 units there against the cells' 36. The target
 came out 10% high, every sample read an error near -9.9%, and the sigma of
 comparator_decision read 10% low (0.230% at ff_cold in the runs of 607cbdf and
-4da8e6b, 0.256% with the right target). The ``make crossed`` run on the drawn
+4da8e6b, 0.256% with the right target in the run of fb9f1cb). The ``make crossed`` run on the drawn
 blocks showed the -9.9% mean. The post now leaves out a unit whose base is on
 gnd, with a test.
 

@@ -336,7 +336,7 @@ bias and calibration blocks schematic).
        drop 0.128 mV (0.099% of a half's current), under 0.1% each with 22 mA
        fed at the buses' centre labels and every gnd pin grounded. The
        comparator's own row reads 22.0005 to 22.0055 mA, and comparator_decision
-       0.205 to 0.230%.
+       0.228 to 0.256%.
    * - H5
      - The plan's table gave hold_n the wrong sense. A series switch gated by
        it would tie vbias to gnd in hold and keep the replica off in a search.
@@ -355,8 +355,8 @@ The two stretch rows are printed at the four locked corners by the sign-off
 run (flatness 0.31 to 0.96 dB, output P1dB 7.76 to 8.59 dBm). At the crossed corners,
 from ``make crossed`` below, flatness reads 0.90 dB (ss_cold_high), 1.01 dB
 (ff_hot_low), 1.20 dB (ss_hot_bcs) and 0.94 dB (ff_cold_wcs), so it is missed
-at ff_hot_low and ss_hot_bcs, and output P1dB reads 8.35, 8.07, 7.24 and
-9.08 dBm, missed at ss_hot_bcs.
+at ff_hot_low and ss_hot_bcs, and output P1dB reads 8.35, 8.07, 7.30 (a
+sample, the nominal run gave none) and 9.08 dBm, missed at ss_hot_bcs.
 
 Crossed corners
 ---------------
@@ -365,11 +365,13 @@ Each block's shortest bench was run once at four crossings of the
 specification's ranges that the locked corners leave out. The corners are in
 benches/crossed.toml, which includes signoff/beitaperdriver.toml, and ``make
 crossed`` runs them with ``signoff sim`` and two mismatch samples besides the
-nominal run. The core is taken from its extraction. The figures below are
-from ``make crossed`` on commit 6016988 (the hold mode), nominal runs unless
-stated. The calibrated current, the power in hold and the comparator error
-are the range over the nominal run and the two samples (the comparator's over
-the samples), and the hold columns are the range over the two samples.
+nominal run. Every block with transistors is taken from its extraction. The
+figures below are from ``make crossed`` on commit 4da8e6b (21.6 minutes),
+nominal runs unless stated, and the comparator's from its bench run again on
+commit fb9f1cb with the corrected target (design notes, Comparator error
+against the replica's dummies). The calibrated current and the power in hold
+are the range over the nominal run and the two samples, the OP1dB over the
+runs that gave one, and the hold columns the range over the two samples.
 
 .. list-table::
    :header-rows: 1
@@ -380,46 +382,46 @@ the samples), and the hold columns are the range over the two samples.
      - OP1dB
      - Calibrated cells in hold, cycles, power in hold
      - Change into hold, cells at the other temperature
-     - Comparator error, thin oxide
+     - Comparator error of the two samples, thin oxide
    * - ss_cold_high
      - ss, 2.625 V, 0 C, wcs
      - 11.28 dB, -15.8 dB, -8.67 dB, 37.8
-     - 8.35 dBm
-     - 21.93 to 22.23 mA, 27, 68.19 to 68.95 mW
-     - +0.00 to +0.01%, 21.38 to 21.69 mA
-     - 0.16 to 0.29%, 1.247 V
+     - 8.35 to 8.44 dBm
+     - 22.08 to 22.44 mA, 27, 68.69 to 69.74 mW
+     - -0.00 to +0.03%, 21.58 to 21.60 mA
+     - +0.11 and +0.42%, 1.438 V
    * - ff_hot_low
      - ff, 2.375 V, 85 C, bcs
-     - 11.84 dB, -22.5 dB, -10.85 dB, 49.9
-     - 8.07 dBm
-     - 21.83 to 22.30 mA, 27, 61.52 to 62.71 mW
-     - +0.02%, 22.07 to 22.21 mA
-     - 0.22 to 0.29%, 1.334 V
+     - 11.84 dB, -22.5 dB, -10.85 dB, 49.7
+     - 8.07 to 8.15 dBm
+     - 21.91 to 22.24 mA, 27, 61.85 to 62.79 mW
+     - +0.01 to +0.03%, 22.25 to 22.34 mA
+     - +0.07 and +0.43%, 1.491 V
    * - ss_hot_bcs
      - ss, 2.375 V, 85 C, bcs passives, wcs HBT
-     - 10.70 dB, -18.2 dB, -10.87 dB, 40.9
-     - 7.24 dBm
-     - 21.86 to 22.08 mA, 27, 62.01 to 62.50 mW
-     - -0.04%, 22.43 to 22.79 mA
-     - 0.22 to 0.27%, 1.131 V
+     - 10.70 dB, -18.2 dB, -10.88 dB, 40.8
+     - 7.30 to 7.33 dBm (samples)
+     - 21.68 to 22.19 mA, 27, 61.56 to 63.02 mW
+     - -0.07 to -0.02%, 22.74 to 22.78 mA
+     - +0.05 and +0.42%, 1.283 V
    * - ff_cold_wcs
      - ff, 2.625 V, 0 C, wcs passives, bcs HBT
-     - 12.15 dB, -18.3 dB, -8.65 dB, 44.9
-     - 9.08 dBm
-     - 21.99 to 22.14 mA, 27, 68.18 to 68.43 mW
-     - +0.05%, 21.89 to 22.19 mA
-     - 0.15 to 0.30%, 1.352 V
+     - 12.15 dB, -18.3 dB, -8.65 dB, 44.7
+     - 9.08 to 9.15 dBm
+     - 21.59 to 22.22 mA, 27, 66.97 to 68.88 mW
+     - +0.05 to +0.06%, 22.06 to 22.18 mA
+     - +0.12 and +0.42%, 1.487 V
 
-What failed: the compression bench's first mismatch sample at ff_hot_low
-found no operating point in hold after its trim search (gmin stepping, source
-stepping and the transient operating point all failed, design notes), so that
-sample gave no figure; the nominal run and the other sample did. The sparam
-bench at ss_hot_bcs, which found no operating point in release 0.3, completed
-in the nominal run and both samples. Every operating point of every run still
-goes through gmin stepping and prints the HBTs' self-heating NaN once, which
-is not mended (design notes, Operating points through gmin stepping). No
-other block stopped working, and no binding or project row was missed where
-it was measured. The lowest OP1dB is 7.24 dBm at ss_hot_bcs (7.18 dBm in a
-sample), where the stretch row (8 dBm) is missed, as it is at ss_hot. The
-power in hold at 2.625 V reaches 68.95 mW (ss_cold_high), under the 70 mW of
-the project's row, which is judged at the locked corners.
+What failed: the compression bench's nominal run at ss_hot_bcs lost an
+operating point of its trim search (gmin stepping, true gmin stepping and
+source stepping failed, and the transient operating point ran past the bench's
+20 minute time-out), so it gave no figure; its two samples did. The sparam
+bench at ss_hot_bcs completed in the nominal run and both samples. Every
+operating point of every run still goes through gmin stepping and prints the
+HBTs' self-heating NaN once, which is not mended (design notes, Operating
+points through gmin stepping). No other block stopped working, and no binding
+or project row was missed where it was measured. The lowest OP1dB is 7.30 dBm
+at ss_hot_bcs, where the stretch row (8 dBm) is missed, as it is at ss_hot.
+The power in hold at 2.625 V reaches 69.74 mW (ss_cold_high, a sample), 0.26
+mW under the 70 mW of the project's row, which is judged at the locked
+corners. The largest thin-oxide voltage is 1.491 V (ff_hot_low).

@@ -53,7 +53,7 @@ The project's own rows, from the same run at the four corners:
 | Largest intrinsic Vce of every npn13G2 at the operating point | at most 1.6 V | 1.528 V (ff_cold) |
 | Largest terminal Vce of the RF devices up to 6 dBm out | at most 2.0 V | 1.912 V (ff_cold) |
 | Largest voltage across a thin-oxide MOS from power-up through a code step and hold | at most 1.65 V | 1.487 V (ff_cold, gate to drain of a DAC switch) |
-| Sigma of the comparator's decision error, 100 mismatch samples a corner | at most 0.5% | 0.230% (ff_cold) |
+| Sigma of the comparator's decision error, 100 mismatch samples a corner | at most 0.5% | 0.256% (ff_cold) |
 | Model S21, lowest 2 to 18 GHz | at least 9 dB | 10.73 dB (ss_hot) |
 | The same at tt (model_gain_typical, which judges the lines' fault) | at least 9 dB | 12.09 dB |
 | Sigma of the cells-to-replica ratio, 100 mismatch samples a corner | at most 1.1% | 0.562% (ff_cold) |
