@@ -109,7 +109,7 @@ The transistor, model-agreement, controller and flow figures are from
 ``signoff run signoff/beitaperdriver.toml`` and the layout figures from the
 drawn blocks' own configurations (signoff/ndpa_core.toml, replica.toml,
 bias.toml, dac.toml, comparator.toml and hold_shifter.toml), all as ``bash
-.ci/run`` runs them in a clean clone of commit 4da8e6b, read from their
+.ci/run`` runs them in a clean clone of commit 6a173ce, read from their
 spec/table.md and spec/values.csv, and for the model's own figures from the
 model bench's logs (spec/model/CORNER/command.log). In that run every block
 with transistors (ndpa_core, the replica, the bias block, the DAC, the

@@ -666,7 +666,10 @@ The clean-clone run of 4da8e6b, with all of the above, took 26.0 minutes on 8
 cores (172 CPU minutes): the driver's spec check 1,296 s and its faults 180 s,
 and the compression bench 6.7 minutes at tt and 6.7 at ss_hot. Every
 configuration ended SIGNOFF PASS with the same figures as the run of 607cbdf,
-apart from hold_drift at tt (now at 85 C) and the decision points above.
+apart from hold_drift at tt (now at 85 C) and the decision points above. The
+run of 6a173ce, with the comparator's target corrected (below), took 23.9
+minutes (spec check 1,181 s, faults 182 s, compression 5.9 minutes at tt and
+6.3 at ss_hot).
 
 Comparator error against the replica's dummies
 ----------------------------------------------
@@ -676,7 +679,7 @@ units that it counts in the circuits, and after the replica took its tied-off
 end dummies (H3) it counted 40 units there against the cells' 36. The target
 came out 10% high, every sample read an error near -9.9%, and the sigma of
 comparator_decision read 10% low (0.230% at ff_cold in the runs of 607cbdf and
-4da8e6b, 0.256% with the right target in the run of fb9f1cb). The ``make crossed`` run on the drawn
+4da8e6b, 0.256% with the right target in the clean-clone run of 6a173ce). The ``make crossed`` run on the drawn
 blocks showed the -9.9% mean. The post now leaves out a unit whose base is on
 gnd, with a test.
 

@@ -271,7 +271,7 @@ Review of release 0.3 and of the hold mode
 H1 to H5 come from a reading of release 0.3 and of the plan's hold mode and
 drawn-block sections. H1, H2 and H5 belong to release 0.4, H3 and H4 to
 release 0.5, which draws the bias and calibration blocks. The results are from
-``bash .ci/run`` in a clean clone of commit 4da8e6b (``signoff run`` of
+``bash .ci/run`` in a clean clone of commit 6a173ce (``signoff run`` of
 signoff/beitaperdriver.toml and of each drawn block's configuration), at tt,
 ss_hot, ss_cold and ff_cold, with every block that has transistors taken from
 its extraction, except where a result names commit 6016988 (release 0.4, the

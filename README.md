@@ -22,7 +22,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every block with transistors is drawn, and every figure below is simulated with ndpa_core, the replica, the bias block, the DAC, the comparator and the level shifter taken from their extracted layouts (capacitance only; the bias and calibration blocks with each transistor's fingers merged, as under Sign-off). The lines, dumps, DC blocks, choke and inductor models stay schematic, as the plan has it. The RF benches trim as the controller does and then take their figures in hold. The figures are from `signoff run signoff/beitaperdriver.toml` as `bash .ci/run` runs it (through `make test`) in a clean clone of commit 4da8e6b, at the four locked corners (tt, ss_hot, ss_cold and ff_cold), and they are read from that run's build/signoff/beitaperdriver/spec/table.md and values.csv, and for the model's own figures from its run logs (spec/model/CORNER/command.log). That table reads "met on the schematic" for every row that simulates a circuit, because signoff marks a row schematic when any block of its bench has no layout, and the inductor model inductor_q15 has none (signoff/pending, extracted_status). `make typical` repeats the tt column of the main benches alone.
+Every block with transistors is drawn, and every figure below is simulated with ndpa_core, the replica, the bias block, the DAC, the comparator and the level shifter taken from their extracted layouts (capacitance only; the bias and calibration blocks with each transistor's fingers merged, as under Sign-off). The lines, dumps, DC blocks, choke and inductor models stay schematic, as the plan has it. The RF benches trim as the controller does and then take their figures in hold. The figures are from `signoff run signoff/beitaperdriver.toml` as `bash .ci/run` runs it (through `make test`) in a clean clone of commit 6a173ce, at the four locked corners (tt, ss_hot, ss_cold and ff_cold), and they are read from that run's build/signoff/beitaperdriver/spec/table.md and values.csv, and for the model's own figures from its run logs (spec/model/CORNER/command.log). That table reads "met on the schematic" for every row that simulates a circuit, because signoff marks a row schematic when any block of its bench has no layout, and the inductor model inductor_q15 has none (signoff/pending, extracted_status). `make typical` repeats the tt column of the main benches alone.
 
 | Figure | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -92,7 +92,7 @@ model/ndpa.py holds the hand calculation and the model in one set of equations: 
 
 ![The drawn core](doc/ndpa_core.png)
 
-Every transistor of the driver is drawn, each block by a short KLayout script in layout/ that reads every size from its circuit file and places the kit's npn13G2 cell and the SG13_dev PCells. The scripts share layout/drawing.py (the core's pair column and strap, via stacks, MOS rows and a routing channel). Only the lines, dumps, DC blocks, choke and inductor models stay schematic. Each script prints its size and the static drop that matters to its matching, computed from the drawn widths at the process specification's maximum sheet resistances, and the area is signoff's figure for the drawn cell (CELL.area_um2 in the clean-clone run of commit 4da8e6b):
+Every transistor of the driver is drawn, each block by a short KLayout script in layout/ that reads every size from its circuit file and places the kit's npn13G2 cell and the SG13_dev PCells. The scripts share layout/drawing.py (the core's pair column and strap, via stacks, MOS rows and a routing channel). Only the lines, dumps, DC blocks, choke and inductor models stay schematic. Each script prints its size and the static drop that matters to its matching, computed from the drawn widths at the process specification's maximum sheet resistances, and the area is signoff's figure for the drawn cell (CELL.area_um2 in the clean-clone run of commit 6a173ce):
 
 | Block | Script | Size (um) | Area (um2) | Drop that matters to matching |
 |---|---|---|---|---|
