@@ -118,9 +118,8 @@ comparator and the level shifter) is simulated from its extracted layout
 fingers merged into one device), and the lines, dumps, DC blocks, choke and
 inductor models are schematics. signoff's table reads "met on the schematic"
 for every row that simulates a circuit, because the inductor model has no
-layout. The eye figures are from ``make eye`` on commit f09d170,
-before the hold mode, and were not run again; the model's figures there were
-within 0.01 dB and 0.1 ps of those below. The plots are drawn by ``make
+layout. The eye figures are from ``make eye`` on commit 8e1a68d, every block
+extracted, whose model figures equal those below. The plots are drawn by ``make
 datasheet`` from these runs. A corner marked "not run" is one that the
 specification does not ask for (power at typical, the hand calculation with
 typical element values).
@@ -328,16 +327,16 @@ peak-to-peak spread.
 Figure                                          tt    ss_hot  ss_cold  ff_cold
 ==============================================  ====  ======  =======  =======
 Drive, incident NRZ amplitude (mV)              241   262     263      217
-PRBS15, 25 Gb/s: height (mV)                    234   263     307      165
-PRBS15, 25 Gb/s: width (ps)                     4.1   2.3     2.9      4.1
-PRBS15, 25 Gb/s: crossing jitter, p-p (ps)      35.9  37.7    37.1     35.9
-PRBS15, 32 Gb/s: height (mV)                    293   209     254      245
+PRBS15, 25 Gb/s: height (mV)                    234   263     307      164
+PRBS15, 25 Gb/s: width (ps)                     4.3   0.8     2.9      4.2
+PRBS15, 25 Gb/s: crossing jitter, p-p (ps)      35.7  39.2    37.1     35.8
+PRBS15, 32 Gb/s: height (mV)                    293   210     255      244
 PRBS15, 32 Gb/s: width (ps)                     4.3   2.4     5.0      2.7
 PRBS15, 32 Gb/s: crossing jitter, p-p (ps)      26.9  28.9    26.3     28.5
-PRBS7, 25 Gb/s: height (mV)                     1350  1284    1419     1326
-PRBS7, 25 Gb/s: width (ps)                      36.2  34.4    34.9     35.6
+PRBS7, 25 Gb/s: height (mV)                     1350  1285    1419     1326
+PRBS7, 25 Gb/s: width (ps)                      36.1  34.4    34.9     35.6
 PRBS7, 25 Gb/s: crossing jitter, p-p (ps)       3.8   5.6     5.1      4.4
-PRBS7, 32 Gb/s: height (mV)                     1353  1225    1336     1350
+PRBS7, 32 Gb/s: height (mV)                     1354  1225    1337     1350
 PRBS7, 32 Gb/s: width (ps)                      28.2  27.8    28.1     27.8
 PRBS7, 32 Gb/s: crossing jitter, p-p (ps)       3.0   3.5     3.1      3.4
 Jitter added by the delay ripple, 25 Gb/s (ps)  0.34  0.36    0.29     0.49

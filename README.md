@@ -86,7 +86,7 @@ S-parameters (S21 solid, S11 dotted, S22 dashed) and group delay of the sparam b
 
 model/ndpa.py holds the hand calculation and the model in one set of equations: the lines as ABCD sections with the Q 15 inductor, each cell as a two-port admittance (input, transfer, reverse and output) at its taps, the 80 fF pad, and a memoryless compression curve. The model bench (benches/driver_model.py, a command bench) takes every parameter from block simulations at the corner being judged: each line element alone at 10 GHz, the four cells' admittances on the extracted core at the calibrated bias (trim search as the controller makes it, then .sp from 1 MHz to 100 GHz), and a 10 GHz drive sweep of cell 4 into its 600 ohm share of the taper. It also simulates the whole driver's S21 at 10 GHz and compares. In the run above, the model's S21 at 10 GHz is within 0.023 to 0.031 dB of the transistors', its lowest S21 from 2 to 18 GHz is 10.73 to 12.57 dB (transistors 10.71 to 12.52 dB), its group-delay variation 4.3 to 12.7 ps (transistors 4.2 to 12.6 ps), and its output P1dB 8.11 to 9.20 dBm, 0.35 to 0.61 dB above the transistors', because the one-cell curve sees a resistive load and no line. The model bench trims with the driver in hold, as the other RF benches do.
 
-`make eye` drives one period of PRBS15 (and PRBS7) at 25 and 32 Gb/s through the model at the four corners, with 10 ps edges and the drive of a tone at the model's input P1dB, and writes an eye plot into each run folder. The datasheet gives its figures from the run on commit f09d170. The PRBS15 eyes are nearly closed by baseline wander (165 to 307 mV high, 2.3 to 5.0 ps wide), because the on-chip DC blocks, choke and series caps put the driver's low-frequency corners near 0.1 GHz. PRBS7 eyes are open (1.23 to 1.42 V high, 27.8 to 36.2 ps wide), and the group-delay ripple adds at most 0.66 ps of jitter there. A system that must pass long runs needs its DC block and choke off chip.
+`make eye` drives one period of PRBS15 (and PRBS7) at 25 and 32 Gb/s through the model at the four corners, with 10 ps edges and the drive of a tone at the model's input P1dB, and writes an eye plot into each run folder. The datasheet gives its figures from the run on commit 8e1a68d, every block extracted. The PRBS15 eyes are nearly closed by baseline wander (164 to 307 mV high, 0.8 to 5.0 ps wide), because the on-chip DC blocks, choke and series caps put the driver's low-frequency corners near 0.1 GHz. PRBS7 eyes are open (1.23 to 1.42 V high, 27.8 to 36.1 ps wide), and the group-delay ripple adds at most 0.66 ps of jitter there. A system that must pass long runs needs its DC block and choke off chip.
 
 ## Layout
 
