@@ -669,7 +669,8 @@ configuration ended SIGNOFF PASS with the same figures as the run of 607cbdf,
 apart from hold_drift at tt (now at 85 C) and the decision points above. The
 run of 6a173ce, with the comparator's target corrected (below), took 23.9
 minutes (spec check 1,181 s, faults 182 s, compression 5.9 minutes at tt and
-6.3 at ss_hot).
+6.3 at ss_hot), and that of 1dd8290, with the same figures, 26.8 minutes (spec
+check 1,344 s, faults 177 s, compression 7.5 minutes at tt and 6.9 at ss_hot).
 
 Comparator error against the replica's dummies
 ----------------------------------------------
