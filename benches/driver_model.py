@@ -83,6 +83,8 @@ def main():
         curve = compression_curve(run / "drive.txt")
     except BaseException:
         driver.process.kill()
+        driver.process.wait()
+        driver.log.close()
         raise
 
     log = finish(driver)
