@@ -23,9 +23,11 @@ Once done is high the driver is in hold. A level shifter of thick-oxide devices
 replica's feed, ground its bases and switch every branch of the comparator
 off, so the replica's 55 mW leave the supply and the code is kept. A
 base-current dummy then draws from vbias what the replica's 36 halves drew, so
-the bias diode and the cells do not move. Pulling rst_n low drops done at once,
-the replica and comparator come back during the reset, and the next search
-starts from the reset code.
+the settled currents of the bias diode and the cells do not move. As done
+rises, the replica's feed switch kicks vbias as it opens, and the cells'
+current dips briefly before it settles at the calibrated value. Pulling rst_n
+low drops done at once, the replica and comparator come back during the reset,
+and the next search starts from the reset code.
 
 Block diagram
 -------------
@@ -86,8 +88,12 @@ rst_n held low after the supplies       1                    us
 rst_n held low to leave hold            1                    us
 ======================================  =====  =====  =====  ====
 
-The reset must be held for 1 us because the bias chain is still drifting by
-several percent 100 ns after the supplies are up.
+The supplies vcc, vcc_pa and vddd must ramp together, as the powerup bench has
+them, and vddd must not come up before vcc. With vddd up first the thin-oxide
+row fails, because the comparator's output PMOS xpup, on vddd, goes over 1.65 V
+while vcc ramps. Its gate (pbias) has no pull-down until vcc has brought up the
+comparator's bias. The reset must be held for 1 us because the bias chain is
+still drifting by several percent 100 ns after the supplies are up.
 
 Every result below is given at the four corners of the sign-off. The ss corners
 take every resistor, capacitor and HBT at wcs, ff_cold takes them at bcs, and
@@ -197,19 +203,19 @@ and power after calibration are averaged from 1700 to 1800 ns, in hold. The
 current rows give the lowest and highest of the 10 samples, and the power is
 that of the nominal run. The matching rows are from the mismatch and
 comparator benches with 100 samples at each corner, and the thin-oxide row is
-from the powerup bench.
+from the powerup bench, whose supplies ramp together over 100 ns.
 
-============================================  ============  ==============  ==============  ==============  ==============
-Figure                                        Limit         tt              ss_hot          ss_cold         ff_cold
-============================================  ============  ==============  ==============  ==============  ==============
-Cell current after calibration, in hold (mA)  20.9 to 23.1  21.43 to 22.47  21.74 to 21.97  21.61 to 22.30  21.33 to 22.61
-Cell current at the reset code (mA)           printed       21.91 to 23.00  21.04 to 21.97  21.51 to 22.55  22.60 to 23.78
-Calibration time, 50 MHz cycles               at most 40    27              27              27              27
-Power from every supply in hold, RF off (mW)  at most 125   65.50           not run         not run         not run
-Cells-to-replica ratio, sigma (%)             at most 1.1   0.561           0.543           0.542           0.562
-Comparator decision error, sigma (%)          at most 0.5   0.240           0.229           0.228           0.256
-Thin-oxide voltage, power-up to hold (V)      at most 1.65  1.365           1.284           1.349           1.487
-============================================  ============  ==============  ==============  ==============  ==============
+===========================================================  ============  ==============  ==============  ==============  ==============
+Figure                                                       Limit         tt              ss_hot          ss_cold         ff_cold
+===========================================================  ============  ==============  ==============  ==============  ==============
+Cell current after calibration, in hold (mA)                 20.9 to 23.1  21.43 to 22.47  21.74 to 21.97  21.61 to 22.30  21.33 to 22.61
+Cell current at the reset code (mA)                          printed       21.91 to 23.00  21.04 to 21.97  21.51 to 22.55  22.60 to 23.78
+Calibration time, 50 MHz cycles                              at most 40    27              27              27              27
+Power from every supply in hold, RF off (mW)                 at most 125   65.50           not run         not run         not run
+Cells-to-replica ratio, sigma (%)                            at most 1.1   0.561           0.543           0.542           0.562
+Comparator decision error, sigma (%)                         at most 0.5   0.240           0.229           0.228           0.256
+Thin-oxide voltage, supplies together, power-up to hold (V)  at most 1.65  1.365           1.284           1.349           1.487
+===========================================================  ============  ==============  ==============  ==============  ==============
 
 The cells-to-replica ratio meets the project's own row of 1.1% at every corner.
 With units of one npn13G2 at 1.22 mA it missed that row (three recorded
@@ -217,8 +223,9 @@ attempts, runs/attempts/replica_tracking-1 to -3); every unit is now a cascode
 pair of two half-current devices, which draw their areas apart at a lower
 sensitivity (runs/attempts/replica_tracking-4). Over 300 samples a corner
 (``make review`` on commit f09d170, before the hold mode) its sigma was 0.53
-to 0.55%. The comparator and thin-oxide rows judge the extracted blocks; the
-largest thin-oxide voltage is across a DAC switch, gate to drain, as the
+to 0.55%. The comparator and thin-oxide rows judge the extracted blocks. The
+thin-oxide figures are for the supplies ramping together, as the operating
+conditions ask, and the largest is across a DAC switch, gate to drain, as the
 supplies settle.
 
 .. figure:: calibration.png

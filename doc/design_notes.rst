@@ -410,9 +410,10 @@ which the DAC shares, and the cells' current dipped by 19% for 300 ns after
 done at tt. The sink now has a gate node of its own, joined to nref in search
 and pulled to gnd in hold, and the two switches rely on the shifter's order
 (hold_n falls before hold rises, and hold falls before hold_n rises), so they
-never conduct together. The dip is now 0.5% for under 100 ns. On leaving hold
-the gate takes about 15 pC from nref, which settles within 0.1 mV about 0.7 us
-after done falls, inside the 1 us reset that precedes a new search.
+never conduct together. With the bias and calibration blocks schematic, the
+dip from this cut fell to 0.5% for under 100 ns. On leaving hold the gate
+takes about 15 pC from nref, which settles within 0.1 mV about 0.7 us after
+done falls, inside the 1 us reset that precedes a new search.
 
 Comparator output stage on leaving hold
 ---------------------------------------

@@ -347,6 +347,12 @@ bias and calibration blocks schematic).
        093d4ba, every block extracted, ``make recalibrate`` ended both
        searches on code 27 with 22.088 and 22.087 mA in hold. In the powerup bench at tt hold
        rises 7.67 ns and hold_n falls 1.13 ns after done.
+   * - H6
+     - With vddd up before vcc, the comparator's xpup on vddd exceeds 1.65 V
+       as vcc ramps, because pbias has no pull-down until nlocal exists.
+     - moderate
+     - Operating conditions: vddd not before vcc.
+     - Seen in supply-order runs at tt, outside the benches.
 
 Stretch rows at the crossed corners
 -----------------------------------

@@ -1,6 +1,6 @@
 # beitaperdriver
 
-beitaperdriver is a 2 to 18 GHz non-uniform distributed modulator driver on IHP SG13G2, the last analog stage before an off-chip optical modulator. Four npn13G2 cascode cells of 12, 3, 2 and 1 cascode pairs sit between a 50 ohm base line and a collector line whose impedance tapers from 100 ohm at the dump to 50 ohm at the output, so every cell sees its optimum load and the same swing. A pair is two common-emitter npn13G2 halves of 0.61 mA, each with its own 170 ohm rppd emitter resistor and peaking cap, under one common-base npn13G2, and each cell takes its base bias through a ten-piece rppd feed and its signal through a series cap_cmim. A replica cell of 18 pairs, a 6-bit current DAC and a continuous-time comparator set the cells to 22 mA at power-up under a successive-approximation controller in SystemVerilog. When the search is done the driver enters hold: a level shifter of thick-oxide devices switches the replica and every branch of the comparator off and the code is kept, and a base-current dummy draws from vbias what the replica's bases drew, so the cells' current does not move. Pulling rst_n low leaves hold, and the next search recalibrates from the reset code. A Python model of the lines and cells, with its parameters from block simulations at each corner, gives the gain ripple, group-delay ripple and compression and drives a PRBS eye record.
+beitaperdriver is a 2 to 18 GHz non-uniform distributed modulator driver on IHP SG13G2, the last analog stage before an off-chip optical modulator. Four npn13G2 cascode cells of 12, 3, 2 and 1 cascode pairs sit between a 50 ohm base line and a collector line whose impedance tapers from 100 ohm at the dump to 50 ohm at the output, so every cell sees its optimum load and the same swing. A pair is two common-emitter npn13G2 halves of 0.61 mA, each with its own 170 ohm rppd emitter resistor and peaking cap, under one common-base npn13G2, and each cell takes its base bias through a ten-piece rppd feed and its signal through a series cap_cmim. A replica cell of 18 pairs, a 6-bit current DAC and a continuous-time comparator set the cells to 22 mA at power-up under a successive-approximation controller in SystemVerilog. When the search is done the driver enters hold: a level shifter of thick-oxide devices switches the replica and every branch of the comparator off and the code is kept, and a base-current dummy draws from vbias what the replica's bases drew, so the cells' settled current does not move. As done rises, the replica's feed switch kicks vbias as it opens, and the cells' current dips briefly before it settles at the calibrated value. Pulling rst_n low leaves hold, and the next search recalibrates from the reset code. A Python model of the lines and cells, with its parameters from block simulations at each corner, gives the gain ripple, group-delay ripple and compression and drives a PRBS eye record.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -52,7 +52,7 @@ The project's own rows, from the same run at the four corners:
 |---|---|---|
 | Largest intrinsic Vce of every npn13G2 at the operating point | at most 1.6 V | 1.528 V (ff_cold) |
 | Largest terminal Vce of the RF devices up to 6 dBm out | at most 2.0 V | 1.912 V (ff_cold) |
-| Largest voltage across a thin-oxide MOS from power-up through a code step and hold | at most 1.65 V | 1.487 V (ff_cold, gate to drain of a DAC switch) |
+| Largest voltage across a thin-oxide MOS from a power-up with every supply ramping together, through a code step and hold | at most 1.65 V | 1.487 V (ff_cold, gate to drain of a DAC switch) |
 | Sigma of the comparator's decision error, 100 mismatch samples a corner | at most 0.5% | 0.256% (ff_cold) |
 | Model S21, lowest 2 to 18 GHz | at least 9 dB | 10.73 dB (ss_hot) |
 | The same at tt (model_gain_typical, which judges the lines' fault) | at least 9 dB | 12.09 dB |
@@ -160,7 +160,7 @@ make test             # the tests: pytest, then signoff run on every configurati
 | `make recalibrate` | the controller and transistors at tt: calibration, hold, rst_n low for 1 us in hold, and a second search (doc/review_runs.md) |
 | `make logic`, `make flow` | the controller's testbench and reset test, and its stock OpenROAD flow, outside signoff |
 
-The power-up reset must be held for 1 us after the supplies are up, because the bias chain is still drifting by several percent 100 ns after them.
+The supplies vcc, vcc_pa and vddd must ramp together, as the powerup bench has them, and vddd must not come up before vcc. With vddd up first the thin-oxide row fails, because a comparator PMOS on vddd goes over 1.65 V while vcc ramps. The power-up reset must be held for 1 us after the supplies are up, because the bias chain is still drifting by several percent 100 ns after them.
 
 ## Layout of the repository
 
