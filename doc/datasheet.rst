@@ -203,7 +203,7 @@ and power after calibration are averaged from 1700 to 1800 ns, in hold. The
 current rows give the lowest and highest of the 10 samples, and the power is
 that of the nominal run. The matching rows are from the mismatch and
 comparator benches with 100 samples at each corner, and the thin-oxide row is
-from the powerup bench, whose supplies ramp together over 100 ns.
+from the powerup bench.
 
 ===========================================================  ============  ==============  ==============  ==============  ==============
 Figure                                                       Limit         tt              ss_hot          ss_cold         ff_cold
