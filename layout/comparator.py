@@ -39,6 +39,7 @@ TAP_TARGET = 3.5         # ohm, every sense tap from head contact to hub
 TAP_SHEET = 1 / (2 / SHEET["Metal3"])   # taps on Metal3 and Metal4
 REF_PAD = 5.0            # reference head's landing under the vcc hub
 BUS = 10.0               # TopMetal2 sense buses
+BUS_SPACE = 5.0          # rep bus to the upper row's vcc plate: both over 5 um wide and side by side for over 50 um (TM2.bR)
 
 
 def snap(value):
@@ -535,7 +536,7 @@ def build(channel):
     # SENSE ARRAY
     sense = Sense(devices)
     sense.plan(21.0)
-    bus_top = sense.draw(d, router, top + 3.5)
+    bus_top = sense.draw(d, router, top + 1.0 + BUS_SPACE)
     d.rect("TopMetal2", sense.x0 - 12.0, y + TAP_Y[0] - 0.6, sense.x0 - 2.0, bus_top)
 
     router.place(channel_y)

@@ -210,8 +210,11 @@ def main(path):
     via1_pad(d, gate_x, gate_y)
     d.rect("Metal2", gate_x - 3.0, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
     d.label("Metal2", "hold_n", gate_x - 3.0, gate_y - 0.2, gate_x - 1.0, gate_y + 0.2)
-    for k in range(1, 40, 3):
-        d.ptap(feed_x + k * 1.0 + 0.5, sw_y - 2.2)
+    # substrate ties every 3 um under the switch's whole width, so that no part of its N+ Activ lies
+    # more than 20 um from one (LU.b); its fingers' tops are within that of the row's ties above
+    last_strip = feed_x + STRIP[1] + int(feed["params"]["ng"]) * FINGER_PITCH
+    for x in np.arange(feed_x + 1.5, last_strip, 3.0):
+        d.ptap(x, sw_y - 2.2)
 
     contact = piece_y - 0.28
     d.rect("Metal1", out_x - 0.16, out_y - 0.2, pieces_left + 1.98, out_y + 0.2)
