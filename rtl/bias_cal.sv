@@ -1,6 +1,7 @@
 // Successive-approximation search for the bias DAC code at power-up.
 
-`timescale 1ns / 1ps
+// 100 ps precision, the co-simulation image's tick (bias_cal_cosim.sv)
+`timescale 1ns / 100ps
 
 module bias_cal (
   input  logic       clk,

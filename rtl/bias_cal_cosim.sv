@@ -1,6 +1,10 @@
 // Icarus top level of bias_cal for the ngspice d_cosim model.
 
-`timescale 1ns / 1ps
+// The finest precision of the image is its co-simulation tick, so it is 100 ps
+// here and in bias_cal. ngspice steps back a few ps when it rejects an analog
+// step after a clock event, and its Icarus shim stops the run at any step back
+// longer than one tick.
+`timescale 1ns / 100ps
 
 module bias_cal_cosim (
   input  wire [2:0] pins_in,   // clk, rst_n, cmp
