@@ -115,7 +115,7 @@ The transistor, model-agreement, controller and flow figures are from
 ``signoff run signoff/beitaperdriver.toml`` and the layout figures from the
 drawn blocks' own configurations (signoff/ndpa_core.toml, replica.toml,
 bias.toml, dac.toml, comparator.toml and hold_shifter.toml), all as ``bash
-.ci/run`` runs them in a clean clone of commit 6a173ce, read from their
+.ci/run`` runs them in a clean clone of commit 1a715f4, read from their
 spec/table.md and spec/values.csv, and for the model's own figures from the
 model bench's logs (spec/model/CORNER/command.log). In that run every block
 with transistors (ndpa_core, the replica, the bias block, the DAC, the
@@ -208,13 +208,13 @@ from the powerup bench.
 ===========================================================  ============  ==============  ==============  ==============  ==============
 Figure                                                       Limit         tt              ss_hot          ss_cold         ff_cold
 ===========================================================  ============  ==============  ==============  ==============  ==============
-Cell current after calibration, in hold (mA)                 20.9 to 23.1  21.43 to 22.47  21.74 to 21.97  21.61 to 22.30  21.33 to 22.61
+Cell current after calibration, in hold (mA)                 20.9 to 23.1  21.43 to 22.47  21.74 to 21.97  21.61 to 22.42  21.33 to 22.61
 Cell current at the reset code (mA)                          printed       21.91 to 23.00  21.04 to 21.97  21.51 to 22.55  22.60 to 23.78
 Calibration time, 50 MHz cycles                              at most 40    27              27              27              27
 Power from every supply in hold, RF off (mW)                 at most 125   65.50           not run         not run         not run
 Cells-to-replica ratio, sigma (%)                            at most 1.1   0.561           0.543           0.542           0.562
-Comparator decision error, sigma (%)                         at most 0.5   0.240           0.229           0.228           0.256
-Thin-oxide voltage, supplies together, power-up to hold (V)  at most 1.65  1.365           1.284           1.349           1.487
+Comparator decision error, sigma (%)                         at most 0.5   0.242           0.230           0.230           0.257
+Thin-oxide voltage, supplies together, power-up to hold (V)  at most 1.65  1.364           1.283           1.349           1.487
 ===========================================================  ============  ==============  ==============  ==============  ==============
 
 The cells-to-replica ratio meets the project's own row of 1.1% at every corner.
@@ -263,9 +263,9 @@ Figure                                         Limit          tt                
 =============================================  =============  ================  ================  ================  ================
 Power from every supply in hold, RF off (mW)   at most 70     65.50             61.50             62.32             69.86
 Power during the search, trimmed code (mW)     printed        121.79            115.75            115.39            128.07
-Change of the cells' current into hold (%)     within 0.5     -0.067 to +0.029  -0.168 to -0.017  -0.125 to -0.002  +0.005 to +0.061
+Change of the cells' current into hold (%)     within 0.5     -0.067 to +0.029  -0.168 to -0.017  -0.124 to -0.002  +0.005 to +0.061
 Other end of the range                         none           85 C              0 C               85 C              85 C
-Cells' current there, code held, in hold (mA)  20.9 to 23.1   21.45 to 22.07    22.27 to 22.78    21.18 to 21.70    21.72 to 22.22
+Cells' current there, code held, in hold (mA)  20.9 to 23.1   21.45 to 21.97    22.33 to 22.73    21.18 to 21.58    21.72 to 22.18
 Dummy half's emitter at 1 us (V)               at least 0.07  0.108             0.114             0.115             0.100
 =============================================  =============  ================  ================  ================  ================
 
@@ -410,7 +410,7 @@ ndpa_core     267.8 x 98.2   26,312      worst half's ground drop 0.637 mV
 replica       274.2 x 69.0   18,916      worst half's ground drop 0.128 mV (0.099% of its current)
 bias          122.5 x 252.8  30,972      0.208 mV between the diode's units at their feet
 dac           377.1 x 231.2  87,725      legs' mean ground drops within 0.036 mV
-comparator    713.4 x 196.7  140,290     sense error +0.065% through the Kelvin taps
+comparator    713.4 x 199.2  142,074     sense error +0.065% through the Kelvin taps
 hold_shifter  32.4 x 157.6   5,100       none at rest
 ============  =============  ==========  =======================================================
 

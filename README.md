@@ -22,7 +22,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every block with transistors is drawn, and every figure below is simulated with ndpa_core, the replica, the bias block, the DAC, the comparator and the level shifter taken from their extracted layouts (capacitance only; the bias and calibration blocks with each transistor's fingers merged, as under Sign-off). The lines, dumps, DC blocks, choke and inductor models stay schematic, as the plan has it. The RF benches trim as the controller does and then take their figures in hold. The figures are from `signoff run signoff/beitaperdriver.toml` as `bash .ci/run` runs it (through `make test`) in a clean clone of commit 6a173ce, at the four locked corners (tt, ss_hot, ss_cold and ff_cold), and they are read from that run's build/signoff/beitaperdriver/spec/table.md and values.csv, and for the model's own figures from its run logs (spec/model/CORNER/command.log). That table reads "met on the schematic" for every row that simulates a circuit, because signoff marks a row schematic when any block of its bench has no layout, and the inductor model inductor_q15 has none (signoff/pending, extracted_status). `make typical` repeats the tt column of the main benches alone.
+Every block with transistors is drawn, and every figure below is simulated with ndpa_core, the replica, the bias block, the DAC, the comparator and the level shifter taken from their extracted layouts (capacitance only; the bias and calibration blocks with each transistor's fingers merged, as under Sign-off). The lines, dumps, DC blocks, choke and inductor models stay schematic, as the plan has it. The RF benches trim as the controller does and then take their figures in hold. The figures are from `signoff run signoff/beitaperdriver.toml` as `bash .ci/run` runs it (through `make test`) in a clean clone of commit 1a715f4, at the four locked corners (tt, ss_hot, ss_cold and ff_cold), and they are read from that run's build/signoff/beitaperdriver/spec/table.md and values.csv, and for the model's own figures from its run logs (spec/model/CORNER/command.log). That table reads "met on the schematic" for every row that simulates a circuit, because signoff marks a row schematic when any block of its bench has no layout, and the inductor model inductor_q15 has none (signoff/pending, extracted_status). `make typical` repeats the tt column of the main benches alone.
 
 | Figure | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -53,14 +53,14 @@ The project's own rows, from the same run at the four corners:
 | Largest intrinsic Vce of every npn13G2 at the operating point | at most 1.6 V | 1.528 V (ff_cold) |
 | Largest terminal Vce of the RF devices up to 6 dBm out | at most 2.0 V | 1.912 V (ff_cold) |
 | Largest voltage across a thin-oxide MOS from a power-up with every supply ramping together, through a code step and hold | at most 1.65 V | 1.487 V (ff_cold, gate to drain of a DAC switch) |
-| Sigma of the comparator's decision error, 100 mismatch samples a corner | at most 0.5% | 0.256% (ff_cold) |
+| Sigma of the comparator's decision error, 100 mismatch samples a corner | at most 0.5% | 0.257% (ff_cold) |
 | Model S21, lowest 2 to 18 GHz | at least 9 dB | 10.73 dB (ss_hot) |
 | The same at tt (model_gain_typical, which judges the lines' fault) | at least 9 dB | 12.09 dB |
 | Sigma of the cells-to-replica ratio, 100 mismatch samples a corner | at most 1.1% | 0.562% (ff_cold) |
 | Power in hold, RF off | at most 70 mW | 69.86 mW (ff_cold), 65.50 mW at tt |
 | Change of the cells' current into hold, 10 mismatch samples a corner | within 0.5% | -0.168 to +0.061% over all 40 samples |
 | The same at tt, nominal circuit (hold_balance_typical, which judges the hold fault) | within 0.5% | -0.017% |
-| Cells' current in hold with the code held at the other end of the temperature range, 10 samples a corner | 20.9 to 23.1 mA | 21.18 to 22.78 mA over all 40 samples |
+| Cells' current in hold with the code held at the other end of the temperature range, 10 samples a corner | 20.9 to 23.1 mA | 21.18 to 22.73 mA over all 40 samples |
 | Base-current dummy's emitter 1 us after the supplies start (its loop has started) | at least 0.07 V | 0.100 to 0.115 V |
 
 Each drawn block also has its own configuration and row, judged on its own extraction in the same clean-clone run:
@@ -92,7 +92,7 @@ model/ndpa.py holds the hand calculation and the model in one set of equations: 
 
 ![The drawn core](doc/ndpa_core.png)
 
-Every transistor of the driver is drawn, each block by a short KLayout script in layout/ that reads every size from its circuit file and places the kit's npn13G2 cell and the SG13_dev PCells. The scripts share layout/drawing.py (the core's pair column and strap, via stacks, MOS rows and a routing channel). Only the lines, dumps, DC blocks, choke and inductor models stay schematic. Each script prints its size and the static drop that matters to its matching, computed from the drawn widths at the process specification's maximum sheet resistances, and the area is signoff's figure for the drawn cell (CELL.area_um2 in the clean-clone run of commit 6a173ce):
+Every transistor of the driver is drawn, each block by a short KLayout script in layout/ that reads every size from its circuit file and places the kit's npn13G2 cell and the SG13_dev PCells. The scripts share layout/drawing.py (the core's pair column and strap, via stacks, MOS rows and a routing channel). Only the lines, dumps, DC blocks, choke and inductor models stay schematic. Each script prints its size and the static drop that matters to its matching, computed from the drawn widths at the process specification's maximum sheet resistances, and the area is signoff's figure for the drawn cell (CELL.area_um2 in the clean-clone run of commit 1a715f4):
 
 | Block | Script | Size (um) | Area (um2) | Drop that matters to matching |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ Every transistor of the driver is drawn, each block by a short KLayout script in
 | replica | layout/replica.py | 274.2 by 69.0 | 18,916 | worst half's ground drop 0.128 mV, 0.099% of its current |
 | bias | layout/bias.py | 122.5 by 252.8 | 30,972 | 0.208 mV between the diode's units at their emitter feet |
 | dac | layout/dac.py | 377.1 by 231.2 | 87,725 | legs' mean ground drops within 0.036 mV |
-| comparator | layout/comparator.py | 713.4 by 196.7 | 140,290 | sense error +0.065% of the target through the Kelvin taps |
+| comparator | layout/comparator.py | 713.4 by 199.2 | 142,074 | sense error +0.065% of the target through the Kelvin taps |
 | hold_shifter | layout/hold_shifter.py | 32.4 by 157.6 | 5,100 | none at rest (leakage only) |
 
 ndpa_core has its cells in line order, every pair a column of two mirrored halves under their common-base device, cell 1 folded into two rows of six pairs facing c1, base pins on the bottom edge and collector pins on the top edge, and ground strapped on Metal1 to Metal4. The replica is one row of the same pair column (18 pairs and a tied-off dummy pair at each end) with a Metal1 to Metal4 ground plate over its emitter resistors. The DAC interleaves its binary legs and fixed leg about a common centroid, each sink unit beside its own switch finger. The comparator draws its input pair common-centroid in one line and its ten sense pieces about the reference, each head with its own equal Kelvin tap. The bias block has its diode and dummy HBTs in the core's orientation, and the shifter is one device a row beside its routing channel. The plots of every block are in doc/ (`make datasheet` draws them after `make layout`).
