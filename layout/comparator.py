@@ -531,12 +531,13 @@ def build(channel):
         for kind, bulk, items in row:
             x, height = group(d, router, devices, kind, bulk, items, x, y, "above")
             top = max(top, height)
-    d.rect("TopMetal2", -1.0, y + TAP_Y[0] - 0.6, x, top + 1.0)
+    plate_top = top + 1.0
+    d.rect("TopMetal2", -1.0, y + TAP_Y[0] - 0.6, x, plate_top)
 
     # SENSE ARRAY
     sense = Sense(devices)
     sense.plan(21.0)
-    bus_top = sense.draw(d, router, top + 1.0 + BUS_SPACE)
+    bus_top = sense.draw(d, router, plate_top + BUS_SPACE)
     d.rect("TopMetal2", sense.x0 - 12.0, y + TAP_Y[0] - 0.6, sense.x0 - 2.0, bus_top)
 
     router.place(channel_y)

@@ -59,7 +59,7 @@ def switch(d, device, x, y, below=False):
 
 
 def wide_switch(d, device, x, y):
-    """Multi-finger HV switch: even strips to a bus below, odd to a bus above, gates joined below."""
+    """Multi-finger HV switch: even strips to a bus below, odd to a bus above, gates joined below, ties under."""
     d.mos(device, x, y)
     fingers = int(device["params"].get("ng", "1"))
     w = device["w"] / fingers
@@ -73,6 +73,12 @@ def wide_switch(d, device, x, y):
     poly(d, x - 0.78, y - 0.45, last_gate, y - 0.18)
     gate_contact(d, x - 0.55, y - 0.35)
     thick_oxide(d, x - 1.1, y - 0.7, last_gate + 0.61, y + w + 0.52)
+
+    # substrate ties every 3 um under the whole width, so that no part of the N+ Activ lies more than
+    # 20 um from one (LU.b); the fingers' tops are within that of the replica row's ties above
+    for tie in np.arange(x + 1.5, strips[-1] + 0.16, 3.0):
+        d.ptap(tie, y - 2.2)
+
     even = [s for k, s in enumerate(strips) if k % 2 == 0]
     odd = [s for k, s in enumerate(strips) if k % 2 == 1]
     d.rect("Metal1", even[0], y - 1.3, even[-1] + 0.16, y - 0.9)
@@ -210,11 +216,6 @@ def main(path):
     via1_pad(d, gate_x, gate_y)
     d.rect("Metal2", gate_x - 3.0, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
     d.label("Metal2", "hold_n", gate_x - 3.0, gate_y - 0.2, gate_x - 1.0, gate_y + 0.2)
-    # substrate ties every 3 um under the switch's whole width, so that no part of its N+ Activ lies
-    # more than 20 um from one (LU.b); its fingers' tops are within that of the row's ties above
-    last_strip = feed_x + STRIP[1] + int(feed["params"]["ng"]) * FINGER_PITCH
-    for x in np.arange(feed_x + 1.5, last_strip, 3.0):
-        d.ptap(x, sw_y - 2.2)
 
     contact = piece_y - 0.28
     d.rect("Metal1", out_x - 0.16, out_y - 0.2, pieces_left + 1.98, out_y + 0.2)
